@@ -1,0 +1,162 @@
+* squef_sff read and verify thresholds
+
+.option method=gear reltol=1e-4
+.param rdut=5k rdummy=100 vsel=0 qinit=0
+
+* one column: four cells on a bit line, the selected one in row 0
+.subckt bench_column BL RWL PCG LOADB SAEN VREF Q DOUT VDD VDDC VSS rsel=100
+xsff BL VREF PCG LOADB SAEN Q DOUT VDD VDDC VSS squef_sff
+xbit0 FT0 BL RWL VSS VSS squef_bit
+xbit1 FT1 BL VSS VSS VSS squef_bit
+xbit2 FT2 BL VSS VSS VSS squef_bit
+xbit3 FT3 BL VSS VSS VSS squef_bit
+xfuse0 SL FT0 squef_fuse r={rsel}
+xfuse1 SL FT1 squef_fuse r=100
+xfuse2 SL FT2 squef_fuse r=100
+xfuse3 SL FT3 squef_fuse r=100
+xslpull SL VDD VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+cwire BL VSS 50f
+cq Q VSS 10f
+cdout DOUT VSS 5f
+.ends bench_column
+
+* supplies
+vsupply vdd 0 {vdd}
+vcore vddc 0 {vddc}
+
+* controls from 300 Ohm sources with 1 ns edges
+vpcg pcgsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
+rpcg pcgsrc pcg 300
+vrwl rwlsrc 0 pwl(0 {vdd} 70n {vdd} 71n 0)
+rrwl rwlsrc rwl 300
+vloadb loadbsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0 70n 0 71n {vdd})
+rloadb loadbsrc loadb 300
+vsaen saensrc 0 pwl(0 0 40n 0 41n {vdd} 60n {vdd} 61n 0)
+rsaen saensrc saen 300
+vvsel vselsrc 0 {vdd*vsel}
+rvsel vselsrc vsel 300
+vvselb vselbsrc 0 {vdd*(1-vsel)}
+rvselb vselbsrc vselb 300
+
+* reference and eight columns, column 0 under test
+xvref loadb pcg vsel vselb vref vdd 0 squef_vref
+xcol0 bl0 rwl pcg loadb saen vref q0 dout0 vdd vddc 0 bench_column rsel={rdut}
+xcol1 bl1 rwl pcg loadb saen vref q1 dout1 vdd vddc 0 bench_column rsel={rdummy}
+xcol2 bl2 rwl pcg loadb saen vref q2 dout2 vdd vddc 0 bench_column rsel={rdummy}
+xcol3 bl3 rwl pcg loadb saen vref q3 dout3 vdd vddc 0 bench_column rsel={rdummy}
+xcol4 bl4 rwl pcg loadb saen vref q4 dout4 vdd vddc 0 bench_column rsel={rdummy}
+xcol5 bl5 rwl pcg loadb saen vref q5 dout5 vdd vddc 0 bench_column rsel={rdummy}
+xcol6 bl6 rwl pcg loadb saen vref q6 dout6 vdd vddc 0 bench_column rsel={rdummy}
+xcol7 bl7 rwl pcg loadb saen vref q7 dout7 vdd vddc 0 bench_column rsel={rdummy}
+
+* latch start states
+.ic v(q0)={vdd*qinit} v(xcol0.xsff.qb)={vdd*(1-qinit)}
+.ic v(q1)=0 v(xcol1.xsff.qb)={vdd}
+.ic v(q2)=0 v(xcol2.xsff.qb)={vdd}
+.ic v(q3)=0 v(xcol3.xsff.qb)={vdd}
+.ic v(q4)=0 v(xcol4.xsff.qb)={vdd}
+.ic v(q5)=0 v(xcol5.xsff.qb)={vdd}
+.ic v(q6)=0 v(xcol6.xsff.qb)={vdd}
+.ic v(q7)=0 v(xcol7.xsff.qb)={vdd}
+
+.control
+set num_threads=1
+save v(q0) v(dout0) v(saen) v(vdd) v(vddc) v(bl0) v(vref)
+
+* fixed states, each latch starting from the opposite value
+set names = ( sff_q100 sff_q5k sff_v3k sff_v9k )
+set states = ( 100 5000 3000 9000 )
+set selects = ( 0 0 1 1 )
+set starts = ( 1 0 1 0 )
+set edges = ( fall rise fall rise )
+set decision = 0
+set i = 0
+foreach name $names
+  let next = $i + 1
+  set i = "$&next"
+  alterparam rdut = $states[$i]
+  alterparam vsel = $selects[$i]
+  alterparam qinit = $starts[$i]
+  reset
+  tran 100p 80n
+  let qend = v(q0)[length(v(q0))-1]
+  let doutend = v(dout0)[length(v(dout0))-1]
+  let bit = qend gt v(vdd)[0]/2
+  let doutbit = doutend gt v(vddc)[0]/2
+  if bit ne doutbit
+    echo "$name: Q and DOUT disagree"
+    quit 1
+  end
+  echo "$name = $&bit"
+  if bit ne $starts[$i]
+    let half = v(vdd)[0]/2
+    let halfcore = v(vddc)[0]/2
+    let tsaen = -1
+    let tdout = -1
+    meas tran tsaen when v(saen)=$&half rise=1
+    meas tran tdout when v(dout0)=$&halfcore $edges[$i]=1
+    if tsaen lt 0 or tdout lt 0
+      echo "$name: decision time not measured"
+      quit 1
+    end
+    let tdec = max($decision, (tdout - tsaen)*1e9)
+    set decision = "$&tdec"
+  end
+end
+if $decision gt 0
+  echo "sff_tdec_ns = $decision"
+end
+
+* threshold search, latch starting at 0
+alterparam qinit = 0
+alterparam vsel = 0
+set lower = 300
+set upper = 4000
+repeat 10
+  let mid = ($lower + $upper)/2
+  set middle = "$&mid"
+  alterparam rdut = $middle
+  reset
+  tran 100p 80n
+  let bit = v(q0)[length(v(q0))-1] gt v(vdd)[0]/2
+  if bit
+    set upper = $middle
+  else
+    set lower = $middle
+  end
+end
+let dvth = -1e6
+let before = 1000*(v(bl0) - v(vref))
+meas tran dvth find before at=39.5n
+let rth = ($lower + $upper)/2
+if dvth gt -1e5
+  echo "sff_rth_read_ohm = $&rth"
+  echo "sff_dvth_read_mv = $&dvth"
+end
+
+alterparam vsel = 1
+set lower = 2500
+set upper = 12000
+repeat 10
+  let mid = ($lower + $upper)/2
+  set middle = "$&mid"
+  alterparam rdut = $middle
+  reset
+  tran 100p 80n
+  let bit = v(q0)[length(v(q0))-1] gt v(vdd)[0]/2
+  if bit
+    set upper = $middle
+  else
+    set lower = $middle
+  end
+end
+let dvth = -1e6
+let before = 1000*(v(bl0) - v(vref))
+meas tran dvth find before at=39.5n
+let rth = ($lower + $upper)/2
+if dvth gt -1e5
+  echo "sff_rth_verify_ohm = $&rth"
+  echo "sff_dvth_verify_mv = $&dvth"
+end
+.endc
+.end

@@ -1,0 +1,33 @@
+* SQUEF power-on detector
+
+.subckt squef_por VDDC PGMOK VDD VSS
+
+* sense
+XM1 S VDDC VSS VSS sg13_hv_nmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; long, so S falls near 0.85 V of VDDC
+
+* load
+* Every load gate sits on VDDC, so the load weakens as VDDC rises and carries about 0.2 uA once it
+* is up. Keep the stack at five, because ten in series made the VDD-ramp transient fail to converge.
+XM2 L1 VDDC VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+XM3 L2 VDDC L1 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+XM4 L3 VDDC L2 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+XM5 L4 VDDC L3 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+XM6 S VDDC L4 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+
+* hysteresis leg, on once PGMOK is high
+XM7 S VDDC H VSS sg13_hv_nmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; doubles XM1
+XM8 H A VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch only
+
+* start-up coupling
+* S is tied to VDD by a capacitor so that PGMOK stays low while VDD ramps faster than the load can follow.
+XC1 VDD S cap_cmim w=6u l=6u ; about 50 fF, ten times the node
+
+* output inverters
+XM9 A S VDD VDD sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XM10 A S VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XM11 B A VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; taper
+XM12 B A VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XM13 PGMOK B VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 30 OK inputs
+XM14 PGMOK B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of XM13
+
+.ends squef_por

@@ -1,0 +1,198 @@
+// SQUEF sequencer
+
+module squef_seq #(
+  parameter int PGM_CYCLES = 1000
+) (
+  input  logic       CLK,
+  input  logic       RSTn,
+  input  logic       RD,
+  input  logic       PGM,
+  input  logic       TM_EN,
+  input  logic [4:0] A,
+  input  logic       DIN,
+  input  logic [7:0] DQ,
+  output logic [3:0] RWLEN,
+  output logic [3:0] WWLEN,
+  output logic [7:0] SLEN,
+  output logic [7:0] SLREL,
+  output logic       PGMEN,
+  output logic       BL_PCG,
+  output logic       BL_LOADB,
+  output logic       SAEN,
+  output logic       VSEL,
+  output logic       CMPEN,
+  output logic [7:0] PD,
+  output logic       BUSY
+);
+
+  localparam int COUNT_BITS = $clog2(PGM_CYCLES + 1);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    PRECHARGE,
+    DEVELOP,
+    SENSE,
+    FINISH,
+    WORDLINE,
+    PULSE,
+    RELEASE
+  } state_t;
+
+  state_t state, next;
+
+  logic [1:0] sync;
+  logic       reset_n;
+  logic       rd_last, pgm_last;
+  logic       start_read, start_program;
+  logic [1:0] row;
+  logic [2:0] column;
+  logic       data;
+  logic       verify;
+  logic       loading;
+  logic [1:0] pd_row;
+  logic       pd_valid;
+  logic       need_load;
+  logic [1:0] next_row;
+  logic [2:0] next_column;
+  logic       next_verify;
+  logic       reading, writing;
+  logic [COUNT_BITS-1:0] count;
+
+  logic [3:0] wordline_early, wordline_late;
+  logic       load_early, load_late;
+
+  // Synchronise reset release
+  always_ff @(posedge CLK or negedge RSTn)
+    if (!RSTn) sync <= 2'b00;
+    else       sync <= {sync[0], 1'b1};
+
+  assign reset_n = sync[1];
+
+  // Detect command edges
+  // The last levels reset high, so a level held through reset is not taken as a command.
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      rd_last  <= 1'b1;
+      pgm_last <= 1'b1;
+    end else begin
+      rd_last  <= RD;
+      pgm_last <= PGM;
+    end
+
+  assign start_read    = state == IDLE && RD && !rd_last && !PGM;
+  assign start_program = state == IDLE && PGM && !pgm_last && !RD;
+  assign need_load     = !pd_valid || pd_row != A[4:3];
+
+  // Select the command in force
+  assign next_row    = start_read || start_program ? A[4:3] : row;
+  assign next_column = start_read || start_program ? A[2:0] : column;
+  assign next_verify = start_read ? TM_EN : start_program ? 1'b0 : verify;
+  assign reading     = next == PRECHARGE || next == DEVELOP || next == SENSE;
+  assign writing     = next == WORDLINE || next == PULSE || next == RELEASE;
+
+  // Choose the next state
+  always_comb begin
+    next = state;
+    case (state)
+      IDLE:
+        if (start_read || start_program && need_load)
+          next = PRECHARGE;
+        else if (start_program && DIN)
+          next = WORDLINE;
+      PRECHARGE: next = DEVELOP;
+      DEVELOP:   next = SENSE;
+      SENSE:     next = FINISH;
+      FINISH:    if (loading && data) next = WORDLINE;
+                 else next = IDLE;
+      WORDLINE:  next = PULSE;
+      PULSE:     if (count == 0) next = RELEASE;
+      RELEASE:   next = IDLE;
+      default:   next = IDLE;
+    endcase
+  end
+
+  // Step the state and hold the command
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      state   <= IDLE;
+      row     <= '0;
+      column  <= '0;
+      data    <= 1'b0;
+      verify  <= 1'b0;
+      loading <= 1'b0;
+      count   <= '0;
+    end else begin
+      state <= next;
+
+      if (start_read || start_program) begin
+        row     <= A[4:3];
+        column  <= A[2:0];
+        data    <= DIN;
+        verify  <= next_verify;
+        loading <= start_program && need_load;
+      end
+
+      if (next == PULSE && state != PULSE)
+        count <= COUNT_BITS'(PGM_CYCLES - 1);
+      else if (state == PULSE && count != 0)
+        count <= count - 1'b1;
+    end
+
+  // Update the program data
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      PD       <= '0;
+      pd_row   <= '0;
+      pd_valid <= 1'b0;
+    end else if (start_program && !need_load) begin
+      PD[A[2:0]] <= PD[A[2:0]] | DIN;
+    end else if (state == FINISH && loading) begin
+      PD       <= DQ | (8'(data) << column);
+      pd_row   <= row;
+      pd_valid <= 1'b1;
+    end
+
+  // Register the macro controls
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      wordline_early <= '0;
+      load_early     <= 1'b0;
+      BL_PCG         <= 1'b0;
+      SAEN           <= 1'b0;
+      CMPEN          <= 1'b0;
+      VSEL           <= 1'b0;
+      WWLEN          <= '0;
+      SLREL          <= '0;
+      SLEN           <= '0;
+      PGMEN          <= 1'b0;
+      BUSY           <= 1'b0;
+    end else begin
+      wordline_early <= reading ? 4'b0001 << next_row : '0;
+      load_early     <= next == DEVELOP || next == SENSE;
+      BL_PCG         <= next == PRECHARGE;
+      SAEN           <= next == SENSE;
+      CMPEN          <= next == FINISH && next_verify;
+      VSEL           <= (reading || next == FINISH) && next_verify;
+      WWLEN          <= writing ? 4'b0001 << next_row : '0;
+      SLREL          <= writing ? ~(8'b1 << next_column) : '0;
+      SLEN           <= next == PULSE ? 8'b1 << next_column : '0;
+      PGMEN          <= next == PULSE;
+      BUSY           <= next != IDLE;
+    end
+
+  // Hold loads and RWL half a clock past SAEN
+  // The falling-edge copies keep RWL and BL_LOADB on for half a clock after SAEN falls, so the
+  // SR latches have settled before BL is released.
+  always_ff @(negedge CLK or negedge reset_n)
+    if (!reset_n) begin
+      wordline_late <= '0;
+      load_late     <= 1'b0;
+    end else begin
+      wordline_late <= wordline_early;
+      load_late     <= load_early;
+    end
+
+  assign RWLEN    = wordline_early | wordline_late;
+  assign BL_LOADB = !(load_early | load_late);
+
+endmodule

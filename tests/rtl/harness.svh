@@ -1,0 +1,123 @@
+// Sequencer testbench harness
+
+  int passed = 0;
+  int failed = 0;
+
+  logic       CLK   = 1'b0;
+  logic       RSTn  = 1'b1;
+  logic       RD    = 1'b0;
+  logic       PGM   = 1'b0;
+  logic       TM_EN = 1'b0;
+  logic [4:0] A     = '0;
+  logic       DIN   = 1'b0;
+  logic [7:0] DQ;
+  logic       PFB;
+
+  logic [3:0] RWLEN, WWLEN;
+  logic [7:0] SLEN, SLREL, PD;
+  logic       PGMEN, BL_PCG, BL_LOADB, SAEN, VSEL, CMPEN, BUSY;
+
+  squef_seq #(.PGM_CYCLES(PGM_CYCLES)) dut (.*);
+
+  squef_macro_stub macro (
+    .RWLEN, .WWLEN, .SLEN, .PGMEN, .BL_LOADB, .SAEN, .CMPEN, .PD, .DQ, .PFB
+  );
+
+  always #10 CLK = !CLK;
+
+  // Count one check
+  task automatic check(input bit condition, input string what);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("  FAIL at %0d ns: %s", $time, what);
+    end
+  endtask
+
+  // Print the totals and stop
+  task automatic finish();
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1, "%0d checks failed", failed);
+    $finish(0);
+  endtask
+
+  // Hold reset for three clocks and let the release pass the synchroniser
+  task automatic reset_sequence();
+    @(posedge CLK);
+    #2;
+    RSTn  = 1'b0;
+    RD    = 1'b0;
+    PGM   = 1'b0;
+    TM_EN = 1'b0;
+    DIN   = 1'b0;
+    A     = '0;
+    repeat (3) @(posedge CLK);
+    #2 RSTn = 1'b1;
+    repeat (3) @(posedge CLK);
+    #1;
+  endtask
+
+  // Raise a command for one clock and return just after the capturing edge
+  task automatic command(input bit read_command, input bit program_command, input bit test_mode,
+                         input logic [4:0] address, input bit data);
+    @(posedge CLK);
+    #2;
+    RD    = read_command;
+    PGM   = program_command;
+    TM_EN = test_mode;
+    A     = address;
+    DIN   = data;
+    fork
+      begin
+        @(posedge CLK);
+        #2;
+        RD    = 1'b0;
+        PGM   = 1'b0;
+        TM_EN = 1'b0;
+      end
+    join_none
+    @(posedge CLK);
+    #1;
+  endtask
+
+  // Wait for BUSY to fall, at most a set number of clocks
+  task automatic wait_idle(input int limit);
+    int clocks = 0;
+    while (BUSY !== 1'b0 && clocks < limit) begin
+      @(posedge CLK);
+      #1;
+      clocks++;
+    end
+    check(BUSY === 1'b0, "operation ends");
+  endtask
+
+  task automatic read_row(input logic [1:0] row, input bit test_mode);
+    command(1'b1, 1'b0, test_mode, {row, 3'd0}, 1'b0);
+    wait_idle(10);
+  endtask
+
+  task automatic program_bit(input logic [1:0] row, input logic [2:0] column, input bit data);
+    command(1'b0, 1'b1, 1'b0, {row, column}, data);
+    wait_idle(PGM_CYCLES + 20);
+  endtask
+
+  // Check the control rules at every clock edge
+  // A broken rule counts as a failed check. Rules that hold count nothing, so the totals stay
+  // those of the explicit checks.
+  always @(CLK) begin
+    #1;
+    if (RSTn === 1'b1 && dut.reset_n === 1'b1) begin
+      if ($countones(RWLEN) > 1 || $countones(WWLEN) > 1 || |RWLEN && |WWLEN)
+        check(0, $sformatf("one word line at a time (RWLEN %b WWLEN %b)", RWLEN, WWLEN));
+      if (|WWLEN && ($countones(SLREL) != 7 || |(SLREL & SLEN)))
+        check(0, $sformatf("seven SL drivers released while WWL is on (SLREL %b SLEN %b)", SLREL, SLEN));
+      if (!(|WWLEN) && (|SLREL || |SLEN))
+        check(0, $sformatf("SL drivers hold VSS while WWL is off (SLREL %b SLEN %b)", SLREL, SLEN));
+      if (PGMEN !== |SLEN || $countones(SLEN) > 1)
+        check(0, $sformatf("header on with exactly one SL (PGMEN %b SLEN %b)", PGMEN, SLEN));
+      if (SAEN && (BL_LOADB !== 1'b0 || !(|RWLEN) || BL_PCG))
+        check(0, "SAEN fires with a word line and the loads on, after precharge");
+    end
+  end

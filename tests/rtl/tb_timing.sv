@@ -1,0 +1,176 @@
+// Sequencer read and program timing
+
+`timescale 1ns / 1ps
+
+module tb_timing #(
+  parameter int PGM_CYCLES = 10
+);
+
+  `include "harness.svh"
+
+  logic [7:0] held_pd;
+  int         clocks, pulses, active;
+  int         wordline_on, wordline_off, source_on, source_off;
+
+  // Step to just after the next rising edge
+  task automatic next_edge();
+    @(posedge CLK);
+    #1;
+  endtask
+
+  // Compare the read controls with one step of the sequence
+  task automatic expect_read(input string step, input bit pcg, input bit loadb, input bit saen,
+                             input logic [3:0] rwlen, input bit vsel, input bit cmpen, input bit busy);
+    check({BL_PCG, BL_LOADB, SAEN, RWLEN, VSEL, CMPEN, BUSY} === {pcg, loadb, saen, rwlen, vsel, cmpen, busy},
+          $sformatf("%s: PCG %b LOADB %b SAEN %b RWLEN %b VSEL %b CMPEN %b BUSY %b", step,
+                    BL_PCG, BL_LOADB, SAEN, RWLEN, VSEL, CMPEN, BUSY));
+  endtask
+
+  // Walk one read or verify through its five clocks
+  task automatic read_steps(input logic [1:0] row, input bit test_mode);
+    logic [3:0] line;
+    line = 4'b0001 << row;
+    command(1'b1, 1'b0, test_mode, {row, 3'd0}, 1'b0);
+    expect_read("capture edge", 1, 1, 0, line, test_mode, 0, 1);
+    next_edge();
+    expect_read("second edge", 0, 0, 0, line, test_mode, 0, 1);
+    next_edge();
+    expect_read("third edge", 0, 0, 1, line, test_mode, 0, 1);
+    next_edge();
+    expect_read("fourth edge", 0, 0, 0, line, test_mode, test_mode, 1);
+    @(negedge CLK);
+    #1;
+    expect_read("half a clock later", 0, 1, 0, 4'b0000, test_mode, test_mode, 1);
+    next_edge();
+    expect_read("fifth edge", 0, 1, 0, 4'b0000, 0, 0, 0);
+  endtask
+
+  // Record the program edges of one command, counted in clocks from the capturing edge
+  task automatic program_steps(input logic [1:0] row, input logic [2:0] column);
+    wordline_on  = -1;
+    wordline_off = -1;
+    source_on    = -1;
+    source_off   = -1;
+    command(1'b0, 1'b1, 1'b0, {row, column}, 1'b1);
+    clocks = 0;
+    while (clocks < PGM_CYCLES + 20) begin
+      if (wordline_on < 0 && WWLEN === 4'b0001 << row) wordline_on = clocks;
+      if (wordline_on >= 0 && wordline_off < 0 && WWLEN === 4'b0000) wordline_off = clocks;
+      if (source_on < 0 && SLEN === 8'b1 << column) source_on = clocks;
+      if (source_on >= 0 && source_off < 0 && SLEN === 8'b0) source_off = clocks;
+      if (|WWLEN)
+        check(SLREL === ~(8'b1 << column), $sformatf("SLREL %b with WWL on", SLREL));
+      next_edge();
+      clocks++;
+    end
+  endtask
+
+  // Count BL_PCG pulses over a number of clocks
+  task automatic count_reads(input int span);
+    pulses = 0;
+    repeat (span) begin
+      next_edge();
+      if (BL_PCG === 1'b1) pulses++;
+    end
+  endtask
+
+  initial begin
+    $display("Sequencer timing, PGM_CYCLES %0d", PGM_CYCLES);
+    reset_sequence();
+
+    $display("read in five clocks");
+    read_steps(2'd1, 1'b0);
+
+    $display("verify in five clocks");
+    read_steps(2'd3, 1'b1);
+
+    $display("reads back to back every five clocks");
+    command(1'b1, 1'b0, 1'b0, 5'b00000, 1'b0);
+    repeat (3) next_edge();
+    command(1'b1, 1'b0, 1'b0, 5'b01000, 1'b0);
+    check(BL_PCG === 1'b1 && RWLEN === 4'b0010, "second read starts five clocks after the first");
+    wait_idle(10);
+
+    $display("RD held high starts one read");
+    @(posedge CLK);
+    #2 RD = 1'b1;
+    count_reads(12);
+    RD = 1'b0;
+    check(pulses == 1, $sformatf("%0d reads from one RD level", pulses));
+
+    $display("RD and PGM together");
+    held_pd = PD;
+    @(posedge CLK);
+    #2;
+    RD  = 1'b1;
+    PGM = 1'b1;
+    DIN = 1'b1;
+    A   = 5'b10010;
+    active = 0;
+    repeat (8) begin
+      next_edge();
+      if (BUSY !== 1'b0 || BL_PCG !== 1'b0 || |WWLEN) active++;
+    end
+    RD  = 1'b0;
+    PGM = 1'b0;
+    check(active == 0 && PD === held_pd, "nothing starts");
+
+    $display("program with a first read of the row");
+    macro.fuses[2] = 8'h41;
+    program_steps(2'd2, 3'd2);
+    check(wordline_on == 4, $sformatf("WWL on %0d clocks after capture, after the read", wordline_on));
+    check(source_on == wordline_on + 1, $sformatf("SL on %0d clocks after WWL", source_on - wordline_on));
+    check(source_off - source_on == PGM_CYCLES, $sformatf("SL on for %0d clocks", source_off - source_on));
+    check(wordline_off == source_off + 1, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
+    check(PD === 8'h45, $sformatf("PD from the read plus DIN (PD %h, want 45)", PD));
+
+    $display("program a loaded row");
+    program_steps(2'd2, 3'd7);
+    check(wordline_on == 0, $sformatf("WWL on at the capture edge (%0d)", wordline_on));
+    check(source_on == 1, $sformatf("SL on %0d clocks after WWL", source_on - wordline_on));
+    check(source_off - source_on == PGM_CYCLES, $sformatf("SL on for %0d clocks", source_off - source_on));
+    check(wordline_off == source_off + 1, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
+    check(PD === 8'hc5, $sformatf("PD takes the new bit (PD %h, want c5)", PD));
+
+    $display("program with DIN 0");
+    held_pd = PD;
+    command(1'b0, 1'b1, 1'b0, 5'b10011, 1'b0);
+    active = 0;
+    repeat (PGM_CYCLES + 5) begin
+      if (|WWLEN || |SLEN || BUSY !== 1'b0) active++;
+      next_edge();
+    end
+    check(active == 0 && PD === held_pd, "DIN 0 on a loaded row pulses nothing");
+
+    $display("commands while busy");
+    command(1'b0, 1'b1, 1'b0, 5'b10100, 1'b1);
+    repeat (3) next_edge();
+    #1 RD = 1'b1;
+    next_edge();
+    #1 RD = 1'b0;
+    next_edge();
+    #1 PGM = 1'b1;
+    A = 5'b00001;
+    next_edge();
+    #1 PGM = 1'b0;
+    wait_idle(PGM_CYCLES + 20);
+    check(PD === 8'hd5, $sformatf("only the first command acts (PD %h, want d5)", PD));
+    count_reads(8);
+    check(pulses == 0 && WWLEN === 4'b0, "no command left over");
+    command(1'b1, 1'b0, 1'b0, 5'b01000, 1'b0);
+    repeat (2) next_edge();
+    #1 PGM = 1'b1;
+    next_edge();
+    #1 PGM = 1'b0;
+    wait_idle(10);
+    active = 0;
+    repeat (PGM_CYCLES + 5) begin
+      next_edge();
+      if (|WWLEN || BUSY !== 1'b0) active++;
+    end
+    check(active == 0, "PGM in a read is ignored");
+
+    finish();
+  end
+
+endmodule

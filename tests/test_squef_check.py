@@ -1,0 +1,190 @@
+"""Tests of the whole-macro bench checks"""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import squef_check  # noqa: E402
+
+VDDC = 1.2
+STEP = 0.5e-9
+
+
+def signal(edges, stop, high=VDDC, start_level=0.0):
+    """A logic waveform with 1 ns edges: edges is a list of (time, level 0 or 1)."""
+    def level(moment):
+        value = start_level
+        for when, bit in edges:
+            if moment >= when + 1e-9:
+                value = bit * high
+            elif moment > when:
+                value = value + (bit * high - value) * (moment - when) / 1e-9
+        return value
+    count = int(round(stop / STEP)) + 1
+    return [level(index * STEP) for index in range(count)]
+
+
+def write_case(folder, columns, expectations):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    text = " ".join(["time"] + [f"v({name})" for name in names[1:]]) + "\n"
+    text += "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows)
+    (folder / "waves.txt").write_text(text)
+    (folder / "run.log").write_text("".join(f"expect {line}\n" for line in expectations))
+
+
+def read_run(reads, stop=600e-9, delays=None, wrong=None):
+    """Reads every 100 ns of the given bytes: RD at 10 ns, SAEN 70 to 90 ns, DOUT after a delay."""
+    delays = delays or [65e-9] * len(reads)
+    columns = {"time": [index * STEP for index in range(int(round(stop / STEP)) + 1)]}
+    columns["vddc"] = [VDDC] * len(columns["time"])
+    rd, saen = [], []
+    bits = {bit: [] for bit in range(8)}
+    previous = 0
+    for number, word in enumerate(reads):
+        base = number * 100e-9
+        rd += [(base + 10e-9, 1), (base + 30e-9, 0)]
+        saen += [(base + 70e-9, 1), (base + 90e-9, 0)]
+        shown = word ^ (wrong or {}).get(number, 0)
+        for bit in range(8):
+            if (shown >> bit & 1) != (previous >> bit & 1):
+                bits[bit].append((base + 10e-9 + delays[number], shown >> bit & 1))
+        previous = shown
+    columns["rd"] = signal(rd, stop)
+    columns["saen"] = signal(saen, stop)
+    columns["vsel"] = signal([], stop)
+    for bit in range(8):
+        columns[f"dout{bit}"] = signal(bits[bit], stop)
+    columns["pfb"] = signal([], stop)
+    return columns
+
+
+def test_known_access_and_no_errors(tmp_path):
+    print("checking two reads with a 65 ns access")
+    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0xA5", "dout 0x5A"])
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    errors, reads = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    assert errors == 0
+    assert squef_check.access_ns(waves, reads) == pytest.approx(65.0, abs=0.3)
+
+
+def test_wrong_bits_are_counted(tmp_path):
+    print("checking a read with two wrong bits")
+    write_case(tmp_path, read_run([0xA5, 0x5A], wrong={1: 0x81}), ["dout 0xA5", "dout 0x5A"])
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    errors, _ = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    assert errors == 2
+
+
+def test_swapped_expectation_is_an_error(tmp_path):
+    print("checking expectations in the wrong order")
+    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0x5A", "dout 0xA5"])
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    errors, _ = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    assert errors == 16
+
+
+@pytest.mark.parametrize("delays", [[60e-9, 60e-9, 80e-9, 70e-9], [60e-9, 80e-9, 60e-9, 70e-9]])
+def test_access_takes_the_worst_in_either_order(tmp_path, delays):
+    print(f"checking the worst access of {[round(d * 1e9) for d in delays]} ns")
+    write_case(tmp_path, read_run([0x01, 0x00, 0x01, 0x00], delays=delays), ["dout 1", "dout 0", "dout 1", "dout 0"])
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    _, reads = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    assert squef_check.access_ns(waves, reads) == pytest.approx(80.0, abs=0.3)
+
+
+def test_no_toggle_gives_no_access(tmp_path):
+    print("checking that an unchanged DOUT0 gives no access time")
+    write_case(tmp_path, read_run([0x01, 0x01]), ["dout 1", "dout 1"])
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    _, reads = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    with pytest.raises(squef_check.BenchError):
+        squef_check.access_ns(waves, reads)
+
+
+def test_verify_verdicts(tmp_path):
+    print("checking a passing and a failing verify")
+    stop = 300e-9
+    columns = {"time": [index * STEP for index in range(int(round(stop / STEP)) + 1)]}
+    columns["vddc"] = [VDDC] * len(columns["time"])
+    columns["rd"] = signal([(10e-9, 1), (30e-9, 0), (110e-9, 1), (130e-9, 0)], stop)
+    columns["saen"] = signal([(70e-9, 1), (90e-9, 0), (170e-9, 1), (190e-9, 0)], stop)
+    columns["vsel"] = signal([(40e-9, 1), (99e-9, 0), (140e-9, 1), (199e-9, 0)], stop)
+    for bit in range(8):
+        columns[f"dout{bit}"] = signal([], stop)
+    columns["pfb"] = signal([(100e-9, 1), (200e-9, 0)], stop)
+    write_case(tmp_path, columns, ["pfb 1", "pfb 0"])
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    errors, _ = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    assert errors == 0
+    write_case(tmp_path, columns, ["pfb 0", "pfb 1"])
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    errors, _ = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    assert errors == 2
+
+
+def fuse_case(folder, selected_ma, others_ua, read_ua=400.0):
+    """A read of row 3 (every fuse of the row at read_ua) at 50 ns, then r3c7 programmed while WWL3 is up."""
+    stop = 400e-9
+    time = [index * STEP for index in range(int(round(stop / STEP)) + 1)]
+    columns = {"time": time, "v(xdut.xarray.wwl3)": signal([(80e-9, 1), (320e-9, 0)], stop, high=3.6)}
+    pulse = signal([(100e-9, 1), (300e-9, 0)], stop, high=1.0)
+    read = signal([(40e-9, 1), (60e-9, 0)], stop, high=1.0)
+    for row in range(4):
+        for col in range(8):
+            name = f"@b.xdut.xarray.xf_r{row}c{col}.bstate[i]"
+            sensed = [read_ua * 1e-6 * value if row == 3 else 0.0 for value in read]
+            if (row, col) == (3, 7):
+                columns[name] = [-selected_ma * 1e-3 * value + extra for value, extra in zip(pulse, sensed)]
+            else:
+                columns[name] = [others_ua.get((row, col), 0.5) * 1e-6 * value + extra for value, extra in zip(pulse, sensed)]
+    names = list(columns)
+    text = " ".join(["time"] + names[1:]) + "\n"
+    text += "".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in zip(*columns.values()))
+    (folder / "waves.txt").write_text(text)
+    (folder / "run.log").write_text("expect selected r3c7\n")
+
+
+@pytest.mark.parametrize("others", [{(0, 1): 40.0, (2, 6): 7.0}, {(0, 1): 7.0, (2, 6): 40.0}])
+def test_program_currents(tmp_path, others):
+    print("checking program currents of a 25 mA pulse after a read")
+    fuse_case(tmp_path, 25.0, others)
+    assert squef_check.main(["program", "--dir", str(tmp_path)]) == 0
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    isel, iunsel = squef_check.program_currents(waves, "r3c7")
+    assert isel == pytest.approx(25e-3, rel=1e-3)
+    assert iunsel == pytest.approx(40e-6, rel=1e-3)
+
+
+def test_program_without_word_line_fails(tmp_path):
+    print("checking that a run with no word line pulse fails")
+    fuse_case(tmp_path, 25.0, {})
+    text = (tmp_path / "waves.txt").read_text().split("\n")
+    header = text[0].split()
+    index = header.index("v(xdut.xarray.wwl3)")
+    rows = [" ".join(word if position != index else "0.0" for position, word in enumerate(line.split())) for line in text[1:] if line]
+    (tmp_path / "waves.txt").write_text("\n".join([text[0]] + rows) + "\n")
+    assert squef_check.main(["program", "--dir", str(tmp_path)]) == 1
+
+
+def test_missing_files_fail(tmp_path):
+    print("checking that a missing run fails")
+    assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
+    write_case(tmp_path, read_run([0xA5, 0x5A]), [])
+    (tmp_path / "run.log").unlink()
+    assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
+
+
+def test_garbled_input_fails(tmp_path):
+    print("checking that garbled waveforms and expectations fail")
+    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0xA5", "dout 0x5A"])
+    text = (tmp_path / "waves.txt").read_text().split("\n")
+    text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "waves.txt").write_text("\n".join(text))
+    assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
+    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0xZZ", "dout 0x5A"])
+    assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
+    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0xA5"])
+    assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
