@@ -38,12 +38,15 @@ va3 a3_source 0 0
 va4 a4_source 0 0
 
 .tran 0.5n {tend}
-.meas tran iavg avg i(vvdd) from={tr2} to={tr5}
-.meas tran iavg_ma param='-iavg*1e3'
 
+* The average runs from tr2 to tr5 (232 ns to 532 ns), written out because the control block
+* cannot read parameters.
 .control
 set num_threads=1
 save i(vvdd)
 run
+meas tran iavg avg i(vvdd) from=232n to=532n
+let iavg_ma = -iavg*1e3
+print iavg_ma
 .endc
 .end

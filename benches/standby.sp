@@ -33,12 +33,15 @@ va3 a3_source 0 0
 va4 a4_source 0 0
 
 .tran 0.5n {tend}
-.meas tran istby avg i(vvdd) from={tstart} to={tend}
-.meas tran istby_ua param='-istby*1e6'
 
+* The average runs from tstart to tend (212 ns to 612 ns), written out because the control block
+* cannot read parameters.
 .control
 set num_threads=1
 save i(vvdd)
 run
+meas tran istby avg i(vvdd) from=212n to=612n
+let istby_ua = -istby*1e6
+print istby_ua
 .endc
 .end

@@ -16,14 +16,27 @@ xunit6 L5 L6 VSS rppd w=2u l=7.45u ; 1 kOhm unit
 xunit7 L6 L7 VSS rppd w=2u l=7.45u ; 1 kOhm unit
 xunit8 L7 BL VSS rppd w=2u l=7.45u ; 1 kOhm unit
 
-* enable inverter
-xsaenn SAENB SAEN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives tail and four resets in about 0.3 ns
+* enable chain
+xsaenn SAENB SAEN VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives both isolation gates in about 0.3 ns
 xsaenp SAENB SAEN VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS for equal edges
+xdelayn SAEND SAENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load, sets the isolation lead
+xdelayp SAEND SAENB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; light load, sets the isolation lead
+xfiren FIREB SAEND VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives tail and four resets
+xfirep FIREB SAEND VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; twice the NMOS for equal edges
+
+* Isolate both inputs on their own capacitors before the tail turns on. Without it the kick of
+* the other seven flip-flops on the shared VREF moves the threshold with the data in their columns.
+xisobln BL SAENB GBL VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, its channel charge on VREF times eight sets the offset
+xisoblp BL SAEN GBL VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, passes the 2.1 V end of the input range
+xisorefn VREF SAENB GREF VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; same as the bit-line side
+xisorefp VREF SAEN GREF VDD sg13_hv_pmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; same as the bit-line side
+xholdbl GBL VSS cap_cmim w=5u l=5u ; 38 fF, keeps the common-mode kick of the gates near 0.3 V
+xholdref GREF VSS cap_cmim w=5u l=5u ; 38 fF, keeps the common-mode kick of the gates near 0.3 V
 
 * StrongARM input stage
-xtail TAIL SAENB VDD VDD sg13_hv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak on purpose, keeps the input overdrive low
-xinbl P0 BL TAIL VDD sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 4 mV offset sigma with the weak tail, small gate for kickback
-xinref P1 VREF TAIL VDD sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 4 mV offset sigma with the weak tail, small gate for kickback
+xtail TAIL FIREB VDD VDD sg13_hv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak on purpose, keeps the input overdrive low
+xinbl P0 GBL TAIL VDD sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 4 mV offset sigma with the weak tail
+xinref P1 GREF TAIL VDD sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 4 mV offset sigma with the weak tail
 
 * cross-coupled pair
 xlatchp0 SA0 SA1 P0 VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration gain
@@ -32,10 +45,10 @@ xlatchn0 SA0 SA1 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.6
 xlatchn1 SA1 SA0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the losing side low
 
 * reset to VSS
-xrst0 SA0 SAENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears an output within 1 ns
-xrst1 SA1 SAENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears an output within 1 ns
-xrstp0 P0 SAENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the stored input charge
-xrstp1 P1 SAENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the stored input charge
+xrst0 SA0 FIREB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears an output within 1 ns
+xrst1 SA1 FIREB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears an output within 1 ns
+xrstp0 P0 FIREB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the stored input charge
+xrstp1 P1 FIREB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears the stored input charge
 
 * output inverters
 xinv0n S0B SA0 VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; threshold above VDD/2 rejects the losing side

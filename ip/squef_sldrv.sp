@@ -8,7 +8,7 @@
 * kept slow, because a fast SL edge drives over 100 uA into the unselected cells of the column.
 XM1 PGB SLENB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the second stage only
 XM2 PGB SLENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off in standby, kept small
-XM3 PG PGB VDD VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, sets the SL fall
+XM3 PG PGB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sets the SL fall, about 10 ns so SL is down within the clock before WWL falls
 XM4 PG PGB VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, sets the SL rise
 
 * pull-down gate, NOR of SLEN and SLREL

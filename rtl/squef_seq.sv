@@ -176,7 +176,9 @@ module squef_seq #(
       WWLEN          <= writing ? 4'b0001 << next_row : '0;
       SLREL          <= writing ? ~(8'b1 << next_column) : '0;
       SLEN           <= next == PULSE ? 8'b1 << next_column : '0;
-      PGMEN          <= next == PULSE;
+      // The header stays on for the clock after SL, so SL falls through its own slow driver and
+      // not with VPGM, whose collapse would push edge current through the column's other fuses.
+      PGMEN          <= next == PULSE || next == RELEASE;
       BUSY           <= next != IDLE;
     end
 

@@ -1,7 +1,7 @@
 * squef_sff read and verify thresholds
 
 .option method=gear reltol=1e-4
-.param rdut=5k rdummy=100 vsel=0 qinit=0
+.param rdut=5k vsel=0 qinit=0 loadoff=70n
 
 * one column: four cells on a bit line, the selected one in row 0
 .subckt bench_column BL RWL PCG LOADB SAEN VREF Q DOUT VDD VDDC VSS rsel=100
@@ -20,16 +20,17 @@ cq Q VSS 10f
 cdout DOUT VSS 5f
 .ends bench_column
 
-* supplies
+* supplies, column 0 on its own for the bit-line current
 vsupply vdd 0 {vdd}
+vbitline vddcol0 0 {vdd}
 vcore vddc 0 {vddc}
 
 * controls from 300 Ohm sources with 1 ns edges
 vpcg pcgsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 rpcg pcgsrc pcg 300
-vrwl rwlsrc 0 pwl(0 {vdd} 70n {vdd} 71n 0)
+vrwl rwlsrc 0 pwl(0 {vdd} {loadoff} {vdd} {loadoff+1n} 0)
 rrwl rwlsrc rwl 300
-vloadb loadbsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0 70n 0 71n {vdd})
+vloadb loadbsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0 {loadoff} 0 {loadoff+1n} {vdd})
 rloadb loadbsrc loadb 300
 vsaen saensrc 0 pwl(0 0 40n 0 41n {vdd} 60n {vdd} 61n 0)
 rsaen saensrc saen 300
@@ -38,16 +39,16 @@ rvsel vselsrc vsel 300
 vvselb vselbsrc 0 {vdd*(1-vsel)}
 rvselb vselbsrc vselb 300
 
-* reference and eight columns, column 0 under test
+* reference and eight columns, column 0 under test, three intact and four blown beside it
 xvref loadb pcg vsel vselb vref vdd 0 squef_vref
-xcol0 bl0 rwl pcg loadb saen vref q0 dout0 vdd vddc 0 bench_column rsel={rdut}
-xcol1 bl1 rwl pcg loadb saen vref q1 dout1 vdd vddc 0 bench_column rsel={rdummy}
-xcol2 bl2 rwl pcg loadb saen vref q2 dout2 vdd vddc 0 bench_column rsel={rdummy}
-xcol3 bl3 rwl pcg loadb saen vref q3 dout3 vdd vddc 0 bench_column rsel={rdummy}
-xcol4 bl4 rwl pcg loadb saen vref q4 dout4 vdd vddc 0 bench_column rsel={rdummy}
-xcol5 bl5 rwl pcg loadb saen vref q5 dout5 vdd vddc 0 bench_column rsel={rdummy}
-xcol6 bl6 rwl pcg loadb saen vref q6 dout6 vdd vddc 0 bench_column rsel={rdummy}
-xcol7 bl7 rwl pcg loadb saen vref q7 dout7 vdd vddc 0 bench_column rsel={rdummy}
+xcol0 bl0 rwl pcg loadb saen vref q0 dout0 vddcol0 vddc 0 bench_column rsel={rdut}
+xcol1 bl1 rwl pcg loadb saen vref q1 dout1 vdd vddc 0 bench_column rsel=100
+xcol2 bl2 rwl pcg loadb saen vref q2 dout2 vdd vddc 0 bench_column rsel=9k
+xcol3 bl3 rwl pcg loadb saen vref q3 dout3 vdd vddc 0 bench_column rsel=100
+xcol4 bl4 rwl pcg loadb saen vref q4 dout4 vdd vddc 0 bench_column rsel=9k
+xcol5 bl5 rwl pcg loadb saen vref q5 dout5 vdd vddc 0 bench_column rsel=100
+xcol6 bl6 rwl pcg loadb saen vref q6 dout6 vdd vddc 0 bench_column rsel=9k
+xcol7 bl7 rwl pcg loadb saen vref q7 dout7 vdd vddc 0 bench_column rsel=9k
 
 * latch start states
 .ic v(q0)={vdd*qinit} v(xcol0.xsff.qb)={vdd*(1-qinit)}
@@ -61,14 +62,16 @@ xcol7 bl7 rwl pcg loadb saen vref q7 dout7 vdd vddc 0 bench_column rsel={rdummy}
 
 .control
 set num_threads=1
-save v(q0) v(dout0) v(saen) v(vdd) v(vddc) v(bl0) v(vref)
+save v(q0) v(dout0) v(saen) v(vdd) v(vddc) v(bl0) v(vref) i(vbitline)
 
-* fixed states, each latch starting from the opposite value
-set names = ( sff_q100 sff_q5k sff_v3k sff_v9k )
-set states = ( 100 5000 3000 9000 )
-set selects = ( 0 0 1 1 )
-set starts = ( 1 0 1 0 )
-set edges = ( fall rise fall rise )
+* fixed states, each latch starting from the opposite value; the last two turn the loads off
+* 10 ns after SAEN rises instead of 10 ns after it falls
+set names = ( sff_q100 sff_q5k sff_v3k sff_v9k sff_q100_short sff_q5k_short )
+set states = ( 100 5000 3000 9000 100 5000 )
+set selects = ( 0 0 1 1 0 0 )
+set starts = ( 1 0 1 0 1 0 )
+set loadoffs = ( 70n 70n 70n 70n 50n 50n )
+set edges = ( fall rise fall rise fall rise )
 set decision = 0
 set i = 0
 foreach name $names
@@ -77,6 +80,7 @@ foreach name $names
   alterparam rdut = $states[$i]
   alterparam vsel = $selects[$i]
   alterparam qinit = $starts[$i]
+  alterparam loadoff = $loadoffs[$i]
   reset
   tran 100p 80n
   let qend = v(q0)[length(v(q0))-1]
@@ -88,6 +92,14 @@ foreach name $names
     quit 1
   end
   echo "$name = $&bit"
+  if $i eq 1
+    let ibl = 1
+    meas tran ibl avg i(vbitline) from=35n to=39n
+    if ibl lt 0
+      let iblma = -1000*ibl
+      echo "sff_ibl_ma = $&iblma"
+    end
+  end
   if bit ne $starts[$i]
     let half = v(vdd)[0]/2
     let halfcore = v(vddc)[0]/2
@@ -109,6 +121,7 @@ end
 
 * threshold search, latch starting at 0
 alterparam qinit = 0
+alterparam loadoff = 70n
 alterparam vsel = 0
 set lower = 300
 set upper = 4000

@@ -115,8 +115,8 @@
         check(0, $sformatf("seven SL drivers released while WWL is on (SLREL %b SLEN %b)", SLREL, SLEN));
       if (!(|WWLEN) && (|SLREL || |SLEN))
         check(0, $sformatf("SL drivers hold VSS while WWL is off (SLREL %b SLEN %b)", SLREL, SLEN));
-      if (PGMEN !== |SLEN || $countones(SLEN) > 1)
-        check(0, $sformatf("header on with exactly one SL (PGMEN %b SLEN %b)", PGMEN, SLEN));
+      if (|SLEN && PGMEN !== 1'b1 || PGMEN && !(|WWLEN) || $countones(SLEN) > 1)
+        check(0, $sformatf("header on under a word line, with at most one SL (PGMEN %b SLEN %b)", PGMEN, SLEN));
       if (SAEN && (BL_LOADB !== 1'b0 || !(|RWLEN) || BL_PCG))
         check(0, "SAEN fires with a word line and the loads on, after precharge");
     end

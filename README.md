@@ -1,0 +1,90 @@
+# SQUEF
+
+SQUEF is a 32-bit eFuse one-time-programmable macro for IHP SG13G2. It holds the trim bits of a radio
+transceiver's bias and reference circuits. The array has 4 rows by 8 columns of dual-port cells, each
+a drawn rsil fuse strip with a wide program NMOS and a narrow read NMOS. Every bit line is sensed
+against one shared reference by a StrongARM sense flip-flop, with no reference of its own. The
+reference generator is a tapped rppd string that switches between a read tap (1.6 kOhm) and a
+stricter program-verify tap (5.7 kOhm), and a dynamic compare turns the eight results and the
+program data into the pass/fail flag PFb. A SystemVerilog sequencer in the 1.2 V core domain times
+every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, programming is done at
+3.6 V, and the temperature range is -40 C to 125 C.
+
+```
+ VDDC domain                    |  VDD domain (sg13_hv)
+ CLK RSTn RD PGM TM_EN A DIN    |
+        |                       |               RWL[3:0] WWL[3:0]
+  +-----------+  RWLEN WWLEN   LS  +----------+---------------+
+  | squef_seq |---------------|-->| row drv  |               v
+  | PD latch  |  SLEN SLREL   LS  +----------+  SL[7:0]  +------------------+
+  |           |---------------|-->| SL drv   |---------->| 4 x 8 cells      |
+  |           |  BL_PCG BL_LOADB SAEN VSEL   +-----------+ (rsil fuse,      |
+  |           |---------------|-->-------------------+   |  program + read) |
+  |           |  PD CMPEN     LS  +---------+        |   +--------+---------+
+  +-----------+---------------|-->| compare |        v            | BL[7:0]
+        ^  DOUT[7:0] PFb        | | pseudo- |<-Q--+--------------v---+   +------+
+        +-----------------------|-| NMOS    |     | 8 x StrongARM SFF |<--| VREF |
+                                | +---------+     | + NAND SR latch   |   | gen  |
+                                |                 +-------------------+   +------+
+```
+
+## Results
+
+Every figure below comes from a whole-macro transient of the schematic (every analog block as
+transistors, with estimated wire loads and the sequencer co-simulated in Icarus), run by
+`signoff sim signoff/squef.toml BENCH` on the run named in the last column. No layout is drawn yet,
+so no figure comes from an extracted netlist, and the real-number model is not built.
+
+RESULTS_TABLE
+
+The open items, with each unmet figure, are listed in `signoff/pending`, which `make test` prints.
+
+## Use
+
+You need the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the d_cosim
+Icarus shim (`ivlng`), Icarus Verilog 13 built with libvvp, Yosys, Python 3.11 with pytest, and the
+sign-off command `signoff`. The project's checks are judged by `signoff`: its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds the co-simulated sequencer and runs the typical program, verify and read sequence (bench `macro` at tt), printing its error count |
+| `make test` | what CI runs: the unit tests, the sequencer's Icarus tests, and `signoff run signoff/squef.toml` over every corner, then `signoff/pending` |
+
+`.ci/run` installs the packages and calls `make test`.
+
+BENCH_TIMES
+
+## Repository
+
+| path | contents |
+|---|---|
+| `ip/` | one SPICE subcircuit a file: the leaf blocks and the parents `squef_col`, `squef_core`, `squef_array`, `squef_top` |
+| `rtl/` | the sequencer `squef_seq` and its co-simulation wrapper |
+| `benches/` | whole-macro decks (`macro`, `read`, `verify`, `program`, `current`, `standby`, `powerup`), their shared rig in `benches/include/`, and block benches in `benches/blocks/` |
+| `scripts/squef_check.py` | reads a whole-macro run's waveforms and prints its errors, access time and fuse currents |
+| `signoff/` | `squef.toml`, the locked `squef.limits.toml`, and `pending` |
+| `tests/` | unit tests of the checks, the sequencer's Icarus tests (`tests/rtl`), and planted faults (`tests/faults`) |
+| `doc/` | the design review table and one note for each design failure met |
+
+## Benches
+
+Each whole-macro bench states the state of every fuse it uses. A fuse state is the `squef_fuse`
+resistor in series with the drawn strip, set so that the pair totals the stated value at 27 C. The
+benches build the sequencer with a program pulse of 10 clocks (200 ns) instead of the product's 1000,
+to keep the runs short. The `macro` bench programs with VDD stepped to 3.6 V whatever the corner's
+supply, then verifies and reads at the corner's supply. Commands are set 2 ns after a clock edge, and
+every command and clock input comes through 100 Ohm with 0.5 ns edges. The sequencer's outputs reach
+the macro through the kit's `sg13g2_buf_2` cells on VDDC, and each DOUT and PFb drives one
+`sg13g2_buf_1`.
+
+| bench | what it checks | figures |
+|---|---|---|
+| `macro` | programs 0xA5 into row 1 (blown fuses go to 9 kOhm), verifies and reads it back | `errors` |
+| `read` | reads rows 1 and 2 (0xA5 and 0x5A of 5 kOhm and 100 Ohm) back to back, each bit after its opposite, DOUT sampled just before the next sense | `errors`, `access_ns` (column 0) |
+| `verify` | verifies a row of 9 kOhm fuses (must pass) and the same row with one 3 kOhm fuse (must fail) | `errors` (wrong verdicts) |
+| `program` | programs r3c7, farthest from its SL driver and the VSS tap, with every fuse intact and none blowing | `isel_ma`, `iunsel_ua` |
+| `current` | reads the intact row every 100 ns and averages VDD current over reads 2 to 4 | `iavg_ma` |
+| `standby` | idles after reset with the clock running | `istby_ua` |
+| `powerup` | VDD then VDDC at 1 V/ms, then VDDC then VDD, with RSTn low | `ifuse_max_ua` |
