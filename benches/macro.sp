@@ -1,12 +1,13 @@
 SQUEF whole-macro sequence
 
-* Fuse states. Every fuse is intact (100 Ohm). The fuses of row 1 blow to 9 kOhm once programmed.
+* Fuse states. Every fuse is intact (100 Ohm). The fuses of row 1 blow to 9 kOhm once programmed,
+* except r1c5, which blows only to 3 kOhm: it reads 1 but must fail the verify.
 .param fuse_r0c0=100 fuse_r0c1=100 fuse_r0c2=100 fuse_r0c3=100 fuse_r0c4=100 fuse_r0c5=100 fuse_r0c6=100 fuse_r0c7=100
 .param fuse_r1c0=100 fuse_r1c1=100 fuse_r1c2=100 fuse_r1c3=100 fuse_r1c4=100 fuse_r1c5=100 fuse_r1c6=100 fuse_r1c7=100
 .param fuse_r2c0=100 fuse_r2c1=100 fuse_r2c2=100 fuse_r2c3=100 fuse_r2c4=100 fuse_r2c5=100 fuse_r2c6=100 fuse_r2c7=100
 .param fuse_r3c0=100 fuse_r3c1=100 fuse_r3c2=100 fuse_r3c3=100 fuse_r3c4=100 fuse_r3c5=100 fuse_r3c6=100 fuse_r3c7=100
 .param blow_r0c0=100 blow_r0c1=100 blow_r0c2=100 blow_r0c3=100 blow_r0c4=100 blow_r0c5=100 blow_r0c6=100 blow_r0c7=100
-.param blow_r1c0=9k  blow_r1c1=9k  blow_r1c2=9k  blow_r1c3=9k  blow_r1c4=9k  blow_r1c5=9k  blow_r1c6=9k  blow_r1c7=9k
+.param blow_r1c0=9k  blow_r1c1=9k  blow_r1c2=9k  blow_r1c3=9k  blow_r1c4=9k  blow_r1c5=3k  blow_r1c6=9k  blow_r1c7=9k
 .param blow_r2c0=100 blow_r2c1=100 blow_r2c2=100 blow_r2c3=100 blow_r2c4=100 blow_r2c5=100 blow_r2c6=100 blow_r2c7=100
 .param blow_r3c0=100 blow_r3c1=100 blow_r3c2=100 blow_r3c3=100 blow_r3c4=100 blow_r3c5=100 blow_r3c6=100 blow_r3c7=100
 
@@ -16,7 +17,7 @@ SQUEF whole-macro sequence
 
 * Commands, each set 2 ns after a clock edge and held for one clock. Bits 0, 2, 5 and 7 of row 1
 * are programmed (0xA5), the first command loading PD by a read of the intact row. The row is
-* then verified and read.
+* then verified, which fails on r1c5, and read.
 .param t0={tclk/2+2n}
 .param tp1={t0+6*tclk} tp2={t0+25*tclk} tp3={t0+40*tclk} tp4={t0+55*tclk}
 .param tv={t0+74*tclk} tr={t0+80*tclk} tend={t0+88*tclk}
@@ -46,14 +47,16 @@ va4 a4_source 0 0
 
 .control
 set num_threads=1
+* Keep SPICE's own truncation tolerance, which the XSPICE bridges would lower to 1 and so double the
+* time points. A read at tt moved its access time by 0.04% with it.
+set xtrtol=7
 save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 run
-linearize v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 echo expect dout 0x00
-echo expect pfb 1
+echo expect pfb 0
 echo expect dout 0xA5
 .endc
 .end
