@@ -43,9 +43,6 @@ va4 a4_source 0 0
 * cannot read parameters.
 .control
 set num_threads=1
-* Keep SPICE's own truncation tolerance, which the XSPICE bridges would lower to 1 and so double the
-* time points. A read at tt moved its access time by 0.04% with it.
-set xtrtol=7
 save i(vvdd)
 run
 meas tran iavg avg i(vvdd) from=232n to=532n

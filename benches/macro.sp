@@ -47,9 +47,6 @@ va4 a4_source 0 0
 
 .control
 set num_threads=1
-* Keep SPICE's own truncation tolerance, which the XSPICE bridges would lower to 1 and so double the
-* time points. A read at tt moved its access time by 0.04% with it.
-set xtrtol=7
 save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 run
 set wr_singlescale

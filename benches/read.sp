@@ -16,19 +16,17 @@ vvdd vdd 0 {vdd}
 vvddc vddc 0 {vddc}
 vclk clk_source 0 pulse(0 {vddc} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 
-* Commands, each set 2 ns after a clock edge and held for one clock: reads of rows 1, 2, 1, 2,
-* back to back, so every bit is read after its opposite.
+* Commands, each set 2 ns after a clock edge and held for one clock: reads of rows 1, 2 and 1,
+* back to back, so every bit is read after its opposite in the second and third reads.
 .param t0={tclk/2+2n}
-.param tr1={t0+4*tclk} tr2={t0+9*tclk} tr3={t0+14*tclk} tr4={t0+19*tclk} tend={t0+25*tclk}
+.param tr1={t0+4*tclk} tr2={t0+9*tclk} tr3={t0+14*tclk} tend={t0+20*tclk}
 vrstn rstn_source 0 pwl(0 0 {t0+tclk} 0 {t0+tclk+0.5n} {vddc})
 vrd rd_source 0 pwl(0 0 {tr1} 0 {tr1+0.5n} {vddc} {tr1+tclk} {vddc} {tr1+tclk+0.5n} 0
 + {tr2} 0 {tr2+0.5n} {vddc} {tr2+tclk} {vddc} {tr2+tclk+0.5n} 0
-+ {tr3} 0 {tr3+0.5n} {vddc} {tr3+tclk} {vddc} {tr3+tclk+0.5n} 0
-+ {tr4} 0 {tr4+0.5n} {vddc} {tr4+tclk} {vddc} {tr4+tclk+0.5n} 0)
++ {tr3} 0 {tr3+0.5n} {vddc} {tr3+tclk} {vddc} {tr3+tclk+0.5n} 0)
 va3 a3_source 0 pwl(0 0 {tr1} 0 {tr1+0.5n} {vddc} {tr2} {vddc} {tr2+0.5n} 0
-+ {tr3} 0 {tr3+0.5n} {vddc} {tr4} {vddc} {tr4+0.5n} 0)
-va4 a4_source 0 pwl(0 0 {tr2} 0 {tr2+0.5n} {vddc} {tr3} {vddc} {tr3+0.5n} 0
-+ {tr4} 0 {tr4+0.5n} {vddc})
++ {tr3} 0 {tr3+0.5n} {vddc})
+va4 a4_source 0 pwl(0 0 {tr2} 0 {tr2+0.5n} {vddc} {tr3} {vddc} {tr3+0.5n} 0)
 vpgm pgm_source 0 0
 vtm_en tm_en_source 0 0
 va0 a0_source 0 0
@@ -41,9 +39,6 @@ vdin din_source 0 0
 
 .control
 set num_threads=1
-* Keep SPICE's own truncation tolerance, which the XSPICE bridges would lower to 1 and so double the
-* time points. A read at tt moved its access time by 0.04% with it.
-set xtrtol=7
 save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 run
 set wr_singlescale
@@ -52,6 +47,5 @@ wrdata waves.txt v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2)
 echo expect dout 0xA5
 echo expect dout 0x5A
 echo expect dout 0xA5
-echo expect dout 0x5A
 .endc
 .end

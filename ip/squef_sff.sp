@@ -3,10 +3,10 @@
 .subckt squef_sff BL VREF PCG LOADB SAEN Q DOUT VDD VDDC VSS
 
 * bit-line precharge
-xprecharge BL PCG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties 0.2 pF in well under 1 ns
+xprecharge BL PCG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties the 0.26 pF bit line in under 1 ns
 
 * bit-line load, same switch and unit drawing as the VREF string
-xload LOADTOP LOADB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; about 300 Ohm at ss, 4% of the load
+xload LOADTOP LOADB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; about 340 Ohm at ss, matched by the string switch
 xunit1 LOADTOP L1 VSS rppd w=2u l=7.45u ; 1 kOhm unit
 xunit2 L1 L2 VSS rppd w=2u l=7.45u ; 1 kOhm unit
 xunit3 L2 L3 VSS rppd w=2u l=7.45u ; 1 kOhm unit
@@ -35,8 +35,8 @@ xholdref GREF VSS cap_cmim w=5u l=5u ; 38 fF, keeps the common-mode kick of the 
 
 * StrongARM input stage
 xtail TAIL FIREB VDD VDD sg13_hv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak on purpose, keeps the input overdrive low
-xinbl P0 GBL TAIL VDD sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 4 mV offset sigma with the weak tail
-xinref P1 GREF TAIL VDD sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; 4 mV offset sigma with the weak tail
+xinbl P0 GBL TAIL VDD sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; area for offset, about 5 mV sigma in all
+xinref P1 GREF TAIL VDD sg13_hv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; area for offset, about 5 mV sigma in all
 
 * cross-coupled pair
 xlatchp0 SA0 SA1 P0 VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration gain

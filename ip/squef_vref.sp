@@ -20,17 +20,17 @@ xunit2 S2 S1 VSS rppd w=2u l=7.45u ; 1 kOhm unit
 xunit1 S1 VSS VSS rppd w=2u l=7.45u ; 1 kOhm unit
 
 * read tap gate
-xreadn VREF VSELB S2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 300 Ohm, small beside the tap
-xreadp VREF VSEL S2 VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mostly off near VSS, kept for symmetry
+xreadn VREF VSELB S2 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 400 Ohm, small beside the 1.7 kOhm tap
+xreadp VREF VSEL S2 VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; off at the read tap, kept so both taps load VREF alike
 
 * verify tap gate
 xverifyn VREF VSEL S5 VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries the tap at low VDD
 xverifyp VREF VSELB S5 VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries the tap at high VDD
 
 * precharge
-xprecharge VREF PCG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties 0.8 pF within 5 ns
+xprecharge VREF PCG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties about 0.8 pF within 5 ns
 
 * decoupling
-xdecap VREF VSS cap_cmim w=16u l=16u ; 0.39 pF, so VREF totals about 0.8 pF with the eight hold capacitors
+xdecap VREF VSS cap_cmim w=16u l=16u ; 0.39 pF, the most that lets the verify tap settle to 1% at ss beside the eight hold capacitors
 
 .ends squef_vref

@@ -3,7 +3,7 @@
 .option method=gear reltol=1e-4
 .param rdut=5k vsel=0 qinit=0 loadoff=70n
 
-* one column: four cells on a bit line, the selected one in row 0
+* one column: four cells on a bit line, the selected one in row 0, SL held at VSS by its driver
 .subckt bench_column BL RWL PCG LOADB SAEN VREF Q DOUT VDD VDDC VSS rsel=100
 xsff BL VREF PCG LOADB SAEN Q DOUT VDD VDDC VSS squef_sff
 xbit0 FT0 BL RWL VSS VSS squef_bit
@@ -14,10 +14,10 @@ xfuse0 SL FT0 squef_fuse r={rsel}
 xfuse1 SL FT1 squef_fuse r=100
 xfuse2 SL FT2 squef_fuse r=100
 xfuse3 SL FT3 squef_fuse r=100
-xslpull SL VDD VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-cwire BL VSS 50f
-cq Q VSS 10f
-cdout DOUT VSS 5f
+xsldrv VSS VDD VSS VDD SL VSS VDD VSS squef_sldrv
+cwire BL VSS 50f ; estimated bit-line wire
+cq Q VSS 10f ; compare inputs
+cdout DOUT VSS 5f ; sequencer input
 .ends bench_column
 
 * supplies, column 0 on its own for the bit-line current

@@ -6,10 +6,10 @@
 * one sense flip-flop on a resistive bit line
 .subckt bench_load VREF PCG LOADB SAEN VDD VDDC VSS
 xsff BL VREF PCG LOADB SAEN Q DOUT VDD VDDC VSS squef_sff
-rstate BL VSS 100
-cbl BL VSS 200f
-cq Q VSS 10f
-cdout DOUT VSS 5f
+rstate BL VSS 100 ; intact cell and read path
+cbl BL VSS 200f ; estimated bit line
+cq Q VSS 10f ; compare inputs
+cdout DOUT VSS 5f ; sequencer input
 .ends bench_load
 
 * supplies, the reference on its own
