@@ -12,27 +12,27 @@ SQUEF program-verify bench
 .include include/latch_start.inc
 .include include/inputs.inc
 
-* Commands, each set 2 ns after a clock edge and held for one clock. A program command of a 1 to
-* bit 0 of row 2 loads PD by a read (0xA5), then row 2 is verified and must pass. A program
-* command of a 1 to bit 2 of row 3 loads PD (0xA5 with the 3 kOhm fuse read as 1, and bit 2 set
-* by DIN in any case), then row 3 is verified and must fail.
+* Commands, each set 2 ns after a clock edge and held for one clock. A program command of a 0 to
+* bit 0 of row 2 pulses nothing but loads PD by a read (0xA5), then row 2 is verified and must
+* pass. A program command of a 0 to bit 2 of row 3 loads PD by a read, in which the 3 kOhm fuse
+* must read 1 (0xA5), then row 3 is verified and must fail on that fuse. Both commands go to a
+* new row, so both load PD, and no program current flows.
 .param t0={tclk/2+2n}
-.param tp1={t0+6*tclk} tv1={t0+25*tclk} tp2={t0+32*tclk} tv2={t0+51*tclk} tend={t0+59*tclk}
+.param tp1={t0+4*tclk} tv1={t0+9*tclk} tp2={t0+14*tclk} tv2={t0+19*tclk} tend={t0+26*tclk}
 
 * supplies at the corner, and the 50 MHz bench clock
 vvdd vdd 0 {vdd}
 vvddc vddc 0 {vddc}
 vclk clk_source 0 pulse(0 {vddc} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 
-vrstn rstn_source 0 pwl(0 0 {t0+3*tclk} 0 {t0+3*tclk+0.5n} {vddc})
+vrstn rstn_source 0 pwl(0 0 {t0+tclk} 0 {t0+tclk+0.5n} {vddc})
 vpgm pgm_source 0 pwl(0 0 {tp1} 0 {tp1+0.5n} {vddc} {tp1+tclk} {vddc} {tp1+tclk+0.5n} 0
 + {tp2} 0 {tp2+0.5n} {vddc} {tp2+tclk} {vddc} {tp2+tclk+0.5n} 0)
 vrd rd_source 0 pwl(0 0 {tv1} 0 {tv1+0.5n} {vddc} {tv1+tclk} {vddc} {tv1+tclk+0.5n} 0
 + {tv2} 0 {tv2+0.5n} {vddc} {tv2+tclk} {vddc} {tv2+tclk+0.5n} 0)
 vtm_en tm_en_source 0 pwl(0 0 {tv1} 0 {tv1+0.5n} {vddc} {tv1+tclk} {vddc} {tv1+tclk+0.5n} 0
 + {tv2} 0 {tv2+0.5n} {vddc} {tv2+tclk} {vddc} {tv2+tclk+0.5n} 0)
-vdin din_source 0 pwl(0 0 {tp1} 0 {tp1+0.5n} {vddc} {tp1+tclk} {vddc} {tp1+tclk+0.5n} 0
-+ {tp2} 0 {tp2+0.5n} {vddc} {tp2+tclk} {vddc} {tp2+tclk+0.5n} 0)
+vdin din_source 0 0
 va0 a0_source 0 0
 va1 a1_source 0 pwl(0 0 {tp2} 0 {tp2+0.5n} {vddc} {tp2+tclk} {vddc} {tp2+tclk+0.5n} 0)
 va2 a2_source 0 0

@@ -106,8 +106,8 @@ corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of the
    * - 13
      - The process gives 3.3 V as the VGS maximum of its HV devices, and programming is at 3.6 V.
      - datasheet note
-     - Stated in the datasheet.
-     - Datasheet.
+     - Stated with the operating conditions.
+     - README, Operating conditions.
    * - 14
      - At sf, -40 C, with VDD at 3.6 V and VDDC at 0, shifter latches can power up on. If
        ``squef_por`` only gated their outputs and released at 0.9 V, below the shifters' own

@@ -16,11 +16,13 @@ Bover over 0 V=0.5*(1+tanh((abs(V(imon))-18)/0.1))
 
 * blow timer
 * It ramps to 1 V in 100 ns while the flag is set and discharges in about 1 ns once it clears,
-* unless a blow has started. The charge stops near 1.5 V so that the node stays defined in DC.
+* unless a blow has started. The charge stops near 1.5 V so that the node stays defined in DC, and
+* the discharge term is bounded by a tanh, because gmin stepping once drove the node far enough to
+* overflow it.
 Ctimer timer 0 1p
 Rtimer timer 0 1T
 Bfull full 0 V=0.5*(1+tanh((V(timer)-1.5)/0.05))
-Btimer 0 timer I=1p*(1e7*V(over)*(1-V(full))-1e9*(1-V(over))*(1-V(started))*V(timer))
+Btimer 0 timer I=1p*(1e7*V(over)*(1-V(full))-2e9*(1-V(over))*(1-V(started))*tanh(V(timer)/2))
 
 * blown state
 * Once the timer reaches 1 V the state charges to 1.2 V in about 12 ns. From 0.1 V on the timer no

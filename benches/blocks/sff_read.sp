@@ -1,6 +1,8 @@
 * squef_sff read and verify thresholds
 
-.option method=gear reltol=1e-4
+* Go straight to gmin stepping for every operating point. The plain first Newton pass can overflow
+* in the timer of the fuse model at -40 C and 3.6 V, which voids the run.
+.option method=gear reltol=1e-4 noopiter
 .param rdut=5k vsel=0 qinit=0 loadoff=70n
 
 * one column: four cells on a bit line, the selected one in row 0, SL held at VSS by its driver
@@ -64,8 +66,9 @@ xcol7 bl7 rwl pcg loadb saen vref q7 dout7 vdd vddc 0 bench_column rsel=9k
 set num_threads=1
 save v(q0) v(dout0) v(saen) v(vdd) v(vddc) v(bl0) v(vref) i(vbitline)
 
-* fixed states, each latch starting from the opposite value; the last two turn the loads off
-* 10 ns after SAEN rises instead of 10 ns after it falls
+* fixed states, each latch starting from the opposite value
+* The last two cases turn the loads off 10 ns after SAEN rises, to show that Q holds when the
+* loads stop before SAEN falls.
 set names = ( sff_q100 sff_q5k sff_v3k sff_v9k sff_q100_short sff_q5k_short )
 set states = ( 100 5000 3000 9000 100 5000 )
 set selects = ( 0 0 1 1 0 0 )

@@ -12,9 +12,10 @@ cq Q VSS 10f ; compare inputs
 cdout DOUT VSS 5f ; sequencer input
 .ends bench_load
 
-* supplies, the reference on its own
+* supplies, the reference and one flip-flop on their own
 vsupply vdd 0 {vdd}
 vstring vddref 0 {vdd}
+vflipflop vddsff 0 {vdd}
 vcore vddc 0 {vddc}
 
 * controls from 300 Ohm sources with 1 ns edges
@@ -31,7 +32,7 @@ rvselb vselbsrc vselb 300
 
 * reference with eight sense flip-flops
 xvref loadb pcg vsel vselb vref vddref 0 squef_vref
-xload0 vref pcg loadb saen vdd vddc 0 bench_load
+xload0 vref pcg loadb saen vddsff vddc 0 bench_load
 xload1 vref pcg loadb saen vdd vddc 0 bench_load
 xload2 vref pcg loadb saen vdd vddc 0 bench_load
 xload3 vref pcg loadb saen vdd vddc 0 bench_load
@@ -48,7 +49,7 @@ xload7 vref pcg loadb saen vdd vddc 0 bench_load
 
 .control
 set num_threads=1
-save v(vref) i(vstring)
+save v(vref) i(vstring) i(vflipflop)
 set taps = ( read verify )
 set selects = ( 0 1 )
 set levelnames = ( vref_read_v vref_verify_v )
@@ -56,6 +57,7 @@ set settlenames = ( vref_settle_read_pct vref_settle_verify_pct )
 set kicknames = ( vref_kick_read_mv vref_kick_verify_mv )
 set onnames = ( vref_ion_read_ua vref_ion_verify_ua )
 set offnames = ( vref_ioff_read_na vref_ioff_verify_na )
+set sffnames = ( vref_sff_ioff_read_na vref_sff_ioff_verify_na )
 set i = 0
 foreach tap $taps
   let next = $i + 1
@@ -64,18 +66,20 @@ foreach tap $taps
   reset
   tran 100p 240n
 
-* measure final value, settling at SAEN and kickback
+* measure the final level, the settling at SAEN, the kick and the currents
   let vfinal = -1
   let vsaen = -1
   let vpeak = -1
-  let ioff = -1
-  let ion = -1
+  let ioff = 1e3
+  let ion = 1e3
+  let isff = 1e3
   meas tran vfinal avg v(vref) from=230n to=240n
   meas tran vsaen find v(vref) at=40n
   meas tran vpeak max v(vref) from=40n to=45n
   meas tran ioff avg i(vstring) from=5n to=15n
   meas tran ion avg i(vstring) from=230n to=240n
-  if vfinal le 0 or vsaen lt 0 or vpeak lt 0
+  meas tran isff avg i(vflipflop) from=5n to=15n
+  if vfinal le 0 or vsaen lt 0 or vpeak lt 0 or ioff gt 1 or ion gt 1 or isff gt 1
     echo "$tap: reference not measured"
     quit 1
   end
@@ -83,11 +87,13 @@ foreach tap $taps
   let kick = 1000*(vpeak - vsaen)
   let ioffna = -1e9*ioff
   let ionua = -1e6*ion
+  let isffna = -1e9*isff
   echo "$levelnames[$i] = $&vfinal"
   echo "$settlenames[$i] = $&settle"
   echo "$kicknames[$i] = $&kick"
   echo "$onnames[$i] = $&ionua"
   echo "$offnames[$i] = $&ioffna"
+  echo "$sffnames[$i] = $&isffna"
 end
 .endc
 .end

@@ -54,6 +54,20 @@ listed in `signoff/pending`.
 
 `.ci/run` installs the packages and calls `make test`.
 
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| VDD, fuse supply | 2.7 V to 3.6 V for read and verify, 3.6 V for programming |
+| VDDC, core supply | 1.08 V to 1.32 V |
+| temperature | -40 C to 125 C |
+| clock | 50 MHz |
+
+Note that 3.6 V is above the 3.3 V gate-source rating of the kit's HV devices, and every HV device
+in the macro can see the full VDD across its gate while programming. RSTn must be low while VDDC
+ramps. Until VDDC is above about 0.9 V, `squef_por` holds PGMOK low, which forces the WWL, SL and
+header shifters off.
+
 BENCH_TIMES
 
 ## Repository
@@ -81,9 +95,9 @@ the macro through the kit's `sg13g2_buf_2` cells on VDDC, and each DOUT and PFb 
 
 | bench | what it checks | figures |
 |---|---|---|
-| `macro` | programs 0xA5 into row 1 (blown fuses go to 9 kOhm), verifies and reads it back | `errors` |
-| `read` | reads rows 1 and 2 (0xA5 and 0x5A of 5 kOhm and 100 Ohm) back to back, each bit after its opposite, DOUT sampled just before the next sense | `errors`, `access_ns` (column 0) |
-| `verify` | verifies a row of 9 kOhm fuses (must pass) and the same row with one 3 kOhm fuse (must fail) | `errors` (wrong verdicts) |
+| `macro` | programs 0xA5 into row 1 (blown fuses go to 9 kOhm, r1c5 only to 3 kOhm), verifies it (PFb must fail on r1c5) and reads it back (0xA5) | `errors` |
+| `read` | reads rows 1, 2 and 1 (0xA5 and 0x5A of 5 kOhm and 100 Ohm) back to back, each bit after its opposite, DOUT sampled just before the next sense | `errors`, `access_ns` (column 0) |
+| `verify` | loads PD by a read of each row (a program command with DIN 0), then verifies a row of 9 kOhm fuses (must pass) and a row with one 3 kOhm fuse (must fail) | `errors` (wrong verdicts) |
 | `program` | programs r3c7, farthest from its SL driver and the VSS tap, with every fuse intact and none blowing | `isel_ma`, `iunsel_ua` |
 | `current` | reads the intact row every 100 ns and averages VDD current over reads 2 to 4 | `iavg_ma` |
 | `standby` | idles after reset with the clock running | `istby_ua` |
