@@ -70,8 +70,9 @@ corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of the
      - wrong verify result
      - The first program command to a row loads PD by a normal read of that row, then each command
        ORs DIN into PD.
-     - Icarus test ``tests/rtl/tb_squef_seq.sv`` (PD across a reset). The ``macro`` bench loads PD by
-       a read before its first program command.
+     - Icarus test ``tests/rtl/tb_pd_reset.sv`` (row 2 with bits 0 and 1 blown, PGM of bit 5 after a
+       reset gives PD of 0x23 and a passing verify), run by ``make test``. The ``macro`` and
+       ``verify`` benches load PD by a read before each first program command to a row.
    * - 8
      - WWL is high in all eight cells of the selected row. Seven SLs held at the SL drivers' VSS while
        20 mA returns through the array's VSS put 17 mV across unselected fuses, enough for 100 uA.
@@ -82,8 +83,9 @@ corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of the
      - Standby left out the level shifters: about 29 shifters with 5 um input NMOS off at full VDD
        leak 1.6 to 3.0 uA at ff, 125 C.
      - risks standby
-     - Shifter input NMOS near 2 um and an off-width budget. A direct run of the kit's models gives
-       far less leakage than the plan assumed, so all 38 shifters are kept.
+     - Shifter input NMOS near 2 um and an off-width budget. An operating point of the kit's models at
+       ff, 125 C gives about 0.12 nA per um of HV NMOS and 0.25 nA per um of HV PMOS, far below the
+       plan's figures, so all 38 shifters are kept.
      - ``standby`` bench at ff, 3.6 V, 125 C (row standby).
    * - 10
      - CI time was about twice the plan's figure.
@@ -115,5 +117,6 @@ corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of the
      - product fault outside the rows
      - PGMOK low forces the WWL, SL and header shifter latches themselves off, so they start from a
        known state when PGMOK rises.
-     - Block bench ``ls`` (a latch started on with ``.ic`` is forced off). ``powerup`` bench at sf
-       and -40 C.
+     - Row powerup_forced (block bench ``por`` at sf, -40 C, 3.6 V): a WWL shifter started set with
+       ``.ic`` is forced off in 0.9 ns and stays off through a 1 V/ms VDDC ramp. ``powerup`` bench at
+       sf, 3.6 V and -40 C.

@@ -21,8 +21,8 @@ XM8 NG SLEN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XM9 NG SLREL VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, slows the release
 
 * source-line switches
-* The pull-up well sits on VPGM, not VDD, so that in standby its drain junction is not reverse-biased by
-* the full supply, which halves the leakage of the header and the eight pull-ups.
+* The pull-up well sits on VDD, not VPGM. On VPGM its drain junction kicked every released SL up when
+* the header turned on, and the SLs discharged through the fuses of the selected row.
 XM10 SL PG VPGM VDD sg13_hv_pmos w=600u l=0.4u ng=60 as=117p ad=114p ps=643.4u pd=622.8u ; 13 Ohm at ss 3.6 V 125 C for 22 mA
 XM11 SL NG VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; with the read switch, under 150 Ohm at 2.7 V hot and cold
 

@@ -31,11 +31,32 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 ## Results
 
 Every figure below comes from a whole-macro transient of the schematic (every analog block as
-transistors, with estimated wire loads and the sequencer co-simulated in Icarus), run by
-`signoff sim signoff/squef.toml BENCH` on the run named in the last column. No layout is drawn yet,
-so no figure comes from an extracted netlist, and the real-number model is not built.
+transistors, with estimated wire loads and the sequencer co-simulated in Icarus). No layout is drawn
+yet, so no figure comes from an extracted netlist, and the real-number model is not built.
+All figures are from the CI run of commit 9942b31 (`bash .ci/run` on a clean clone, 2026-12-23), on the schematic.
 
-RESULTS_TABLE
+| row | figure | limit | worst | where | status |
+|---|---|---|---|---|---|
+| function_tt, function | `macro.errors`, program 0xA5, verify, read | 0 bits | 0 | every corner | met |
+| read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met |
+| verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met |
+| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 63.6 ns (least 60.4) | ss, 2.7 V, 125 C | met |
+| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 22.57 mA (29.05 cold) | ss, 3.6 V, 125 C | met |
+| program_unselected | `program.iunsel_ua`, 31 other fuses while WWL is up | at most 100 uA | 83.9 uA (49.1 hot), at the WWL and SL edges | ss, 3.6 V, -40 C | met |
+| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met |
+| read_current | `current.iavg_ma` | at most 2.5 mA | 1.83 mA | tt, 3.3 V, 27 C | met |
+| standby | `standby.istby_ua` | at most 2 uA | 0.536 uA | ff, 3.6 V, 125 C | met |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 14.9 uA in the 2 of 6 runs that finish | ff, ss, sf at 3.6 V, -40 and 125 C | open: 4 runs stop in ngspice |
+| powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 (forced off in 0.88 ns) | sf, 3.6 V, -40 C | met |
+| read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met |
+| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 63.6 ns | ss, 2.7 V, 125 C | missed, needs half-clock phases |
+| model, logic_bench, logic_reset, flow_* | | | | | not built |
+
+Block benches run by hand with `signoff sim` (schematic, one run each) gave these design figures:
+read threshold 1.35 to 1.70 kOhm and verify threshold 4.99 to 6.10 kOhm over the five corners
+(`sff_read`), SFF offset sigma at most 7.3 mV (`sff_offset`, 20 samples at ff), shifter delay 1.48 ns
+at sf, -40 C, VDDC 1.08 V and VDD 3.6 V (`ls`), and a read path of 70.6 Ohm at ss, 2.7 V, -40 C and
+131 Ohm at 125 C (`fuse_read`).
 
 The open items, with each unmet figure, are listed in `signoff/pending`, which `make test` prints.
 
@@ -68,7 +89,23 @@ in the macro can see the full VDD across its gate while programming. RSTn must b
 ramps. Until VDDC is above about 0.9 V, `squef_por` holds PGMOK low, which forces the WWL, SL and
 header shifters off.
 
-BENCH_TIMES
+## Bench times
+
+Each figure is the mean wall time of one run in the CI run of commit 9942b31 (`bash .ci/run` on a clean clone, 2026-12-23), with eight runs sharing eight cores.
+The whole `signoff run` took 46 minutes there and `.ci/run` 50 minutes, against an aim of 30.
+The `macro`, `verify`, `read` and `current` runs are above the plan's 60 s for a whole-macro run.
+
+| bench | runs | seconds a run |
+|---|---|---|
+| `read` (with the 100 mismatch samples and the 2.5 V stretch) | 140 | 104 |
+| `verify` | 30 | 178 |
+| `macro` | 5 | 332 |
+| `program` | 2 | 98 |
+| `current` | 1 | 120 |
+| `standby` | 1 | 35 |
+| `powerup` | 6 | 23 (stopped runs included) |
+| `por` | 1 | 1 |
+| fault `vref_select_swapped` (reruns `macro` at tt) | 1 | 199 |
 
 ## Repository
 
