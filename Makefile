@@ -6,7 +6,7 @@ CONFIG := signoff/squef.toml
 COSIM := build/cosim/squef_seq.vvp build/cosim/squef_seq_pgm10.vvp
 RTL := rtl/squef_seq.sv rtl/squef_seq_cosim.sv
 
-.PHONY: all cosim test unit rtl-test signoff pending clean
+.PHONY: all cosim test unit rtl-test signoff pending crossings clean
 
 all: cosim
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
@@ -30,6 +30,10 @@ rtl-test:
 
 signoff: cosim
 	$(SIGNOFF) run $(CONFIG)
+
+# Block benches at the crossings, outside CI; the record goes to doc/crossings.md.
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 pending:
 	@echo "signoff/pending:"

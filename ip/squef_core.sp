@@ -1,7 +1,16 @@
 * SQUEF drawn column
 .subckt squef_core FT0 FT1 FT2 FT3 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 PCG LOADB SAEN VSEL VSELB VREF Q DOUT VDD VDDC VSS VSSB
 
-xcolumn FT0 FT1 FT2 FT3 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 VREF PCG LOADB SAEN Q DOUT VDD VDDC VSS VSSB squef_col
+* cells
+xbit0 FT0 BL RWL0 WWL0 VSSB squef_bit
+xbit1 FT1 BL RWL1 WWL1 VSSB squef_bit
+xbit2 FT2 BL RWL2 WWL2 VSSB squef_bit
+xbit3 FT3 BL RWL3 WWL3 VSSB squef_bit
+
+* sense flip-flop
+xsense BL VREF PCG LOADB SAEN Q DOUT VDD VDDC VSS squef_sff
+
+* reference
 xvref LOADB PCG VSEL VSELB VREF VDD VSS squef_vref
 
 .ends squef_core

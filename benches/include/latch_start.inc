@@ -1,5 +1,5 @@
-* Defined start of every latch in the macro: each SFF holds 0 and the compare holds a pass
-.ic v(xdut.q0)=0 v(xdut.xarray.xcore.xcolumn.xsense.qb)={vdd}
+* Defined start of every latch in the macro: each SFF holds 0 and the compare holds a fail (PFb low)
+.ic v(xdut.q0)=0 v(xdut.xarray.xcore.xsense.qb)={vdd}
 .ic v(xdut.q1)=0 v(xdut.xarray.xcol1.xsense.qb)={vdd}
 .ic v(xdut.q2)=0 v(xdut.xarray.xcol2.xsense.qb)={vdd}
 .ic v(xdut.q3)=0 v(xdut.xarray.xcol3.xsense.qb)={vdd}
