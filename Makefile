@@ -3,10 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/squef.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/squef_seq.vvp build/cosim/squef_seq_pgm10.vvp
 RTL := rtl/squef_seq.sv rtl/squef_seq_cosim.sv
 
-.PHONY: all cosim test unit rtl-test signoff pending crossings clean
+.PHONY: all cosim layout layout-picture test unit rtl-test signoff pending crossings clean
 
 all: cosim
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
@@ -22,14 +23,26 @@ build/cosim/squef_seq_pgm10.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s squef_seq_cosim -P squef_seq_cosim.PGM_CYCLES=10 $(RTL)
 
+# Drawn column, from the KLayout script with the kit's PCells
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: build/gds/squef_core.gds
+
+build/gds/squef_core.gds: layout/squef_core.py
+	mkdir -p $(@D)
+	klayout -zz -r layout/squef_core.py
+
+layout-picture: build/gds/squef_core.gds
+	klayout -zz -r layout/plot_core.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 rtl-test:
 	$(PYTHON) tests/rtl/run.py
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+signoff: cosim layout
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit $$?; done
 
 # Block benches at the crossings, outside CI; the record goes to doc/crossings.md.
 crossings:
@@ -39,9 +52,10 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Print the open items after the verdict, whatever it is.
-test: cosim unit rtl-test
-	status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
+# Run every configuration in signoff/, then print the open items, whatever the verdicts.
+test: cosim layout unit rtl-test
+	status=0; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

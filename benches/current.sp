@@ -12,22 +12,21 @@ SQUEF read current bench
 .include include/latch_start.inc
 .include include/inputs.inc
 
-* Reads of row 0 every 100 ns, back to back. The average runs over reads 2 to 4.
+* Reads of row 0 every 100 ns, back to back. The average runs over reads 2 and 3, two whole
+* periods.
 .param t0={tclk/2+2n}
-.param tr1={t0+6*tclk} tr2={t0+11*tclk} tr3={t0+16*tclk} tr4={t0+21*tclk} tr5={t0+26*tclk}
-.param tend={t0+32*tclk}
+.param tr1={t0+3*tclk} tr2={t0+8*tclk} tr3={t0+13*tclk} tr4={t0+18*tclk}
+.param tend={tr4+1n}
 
 * supplies at the corner, and the 50 MHz bench clock
 vvdd vdd 0 {vdd}
 vvddc vddc 0 {vddc}
 vclk clk_source 0 pulse(0 {vddc} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 
-vrstn rstn_source 0 pwl(0 0 {t0+3*tclk} 0 {t0+3*tclk+0.5n} {vddc})
+vrstn rstn_source 0 pwl(0 0 {t0} 0 {t0+0.5n} {vddc})
 vrd rd_source 0 pwl(0 0 {tr1} 0 {tr1+0.5n} {vddc} {tr1+tclk} {vddc} {tr1+tclk+0.5n} 0
 + {tr2} 0 {tr2+0.5n} {vddc} {tr2+tclk} {vddc} {tr2+tclk+0.5n} 0
-+ {tr3} 0 {tr3+0.5n} {vddc} {tr3+tclk} {vddc} {tr3+tclk+0.5n} 0
-+ {tr4} 0 {tr4+0.5n} {vddc} {tr4+tclk} {vddc} {tr4+tclk+0.5n} 0
-+ {tr5} 0 {tr5+0.5n} {vddc} {tr5+tclk} {vddc} {tr5+tclk+0.5n} 0)
++ {tr3} 0 {tr3+0.5n} {vddc} {tr3+tclk} {vddc} {tr3+tclk+0.5n} 0)
 vpgm pgm_source 0 0
 vtm_en tm_en_source 0 0
 vdin din_source 0 0
@@ -37,15 +36,18 @@ va2 a2_source 0 0
 va3 a3_source 0 0
 va4 a4_source 0 0
 
-.tran 0.5n {tend}
+.tran 0.5n {tend} 0 2n
 
-* The average runs from tr2 to tr5 (232 ns to 532 ns), written out because the control block
+* The average runs from tr2 to tr4 (172 ns to 372 ns), written out because the control block
 * cannot read parameters.
 .control
 set num_threads=1
+* Keep the truncation tolerance at 3, because ngspice lowers it to 1 once XSPICE devices are present
+* and so doubles the time points.
+set xtrtol=3
 save i(vvdd)
 run
-meas tran iavg avg i(vvdd) from=232n to=532n
+meas tran iavg avg i(vvdd) from=172n to=372n
 let iavg_ma = -iavg*1e3
 print iavg_ma
 .endc

@@ -14,14 +14,19 @@ SQUEF programming bench
 .include include/inputs.inc
 
 .param t0={tclk/2+2n}
-.param tp={t0+6*tclk} tend={t0+25*tclk}
+.param tp={t0+6*tclk} tend={t0+28*tclk}
+
+* Abort. With abort=1, RSTn falls in the middle of the pulse (its sixth clock), which clears every
+* control of the pulse at once, and the fuse currents of that shutdown are judged.
+.param abort=0
+.param tabort={tp+11*tclk+7n}
 
 * supplies at the corner, and the 50 MHz bench clock
 vvdd vdd 0 {vdd}
 vvddc vddc 0 {vddc}
 vclk clk_source 0 pulse(0 {vddc} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 
-vrstn rstn_source 0 pwl(0 0 {t0+3*tclk} 0 {t0+3*tclk+0.5n} {vddc})
+vrstn rstn_source 0 pwl(0 0 {t0+3*tclk} 0 {t0+3*tclk+0.5n} {vddc} {tabort} {vddc} {tabort+0.5n} {vddc*(1-abort)})
 vpgm pgm_source 0 pwl(0 0 {tp} 0 {tp+0.5n} {vddc} {tp+tclk} {vddc} {tp+tclk+0.5n} 0)
 vrd rd_source 0 0
 vtm_en tm_en_source 0 0

@@ -24,19 +24,86 @@ cwire_wwl3 WWL3 VSS 40f
 * program header
 XMH1 HGB HDRB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the second stage only
 XMH2 HGB HDRB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off in standby, kept small
-XMH3 HG HGB VDD VDD sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; turns the header off in a few ns
-XMH4 HG HGB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, so VPGM steps up over a few ns
+* The header must turn off well after every SL pull-up, so that a reset or a PGMOK drop in the
+* middle of a pulse lets SL down through its own driver before VPGM can collapse through the fuse.
+XMH3 HG HGB VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, off in about 100 ns, several times slower than any SL pull-up's gate
+XMH4 HG HGB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so VPGM rises slowly and kicks no released SL
 XMH VPGM HG VDD VDD sg13_hv_pmos w=800u l=0.4u ng=80 as=155p ad=152p ps=851u pd=830.4u ; 9 Ohm at ss 3.6 V 125 C for 22 mA
 
+* word-line sense, high while any WWL is above an NMOS threshold
+XMW1 WLA1 WWL0 VDD VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; four in series, light load
+XMW2 WLA2 WWL1 WLA1 VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; four in series, light load
+XMW3 WLA3 WWL2 WLA2 VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; four in series, light load
+XMW4 WLOFF WWL3 WLA3 VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; four in series, light load
+XMW5 WLOFF WWL0 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMW6 WLOFF WWL1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMW7 WLOFF WWL2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMW8 WLOFF WWL3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMW9 WLANY WLOFF VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; eight interlock gates
+XMW10 WLANY WLOFF VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XMW9
+
+* release of each SL driver, SLREL or any WWL up
+* Every SL driver is released while a WWL is up, whatever the sequencer asks. A pulse cut short by
+* reset drops SLREL with the rest, and a column clamped while the program current still returns
+* through the array ground drives several hundred uA through its fuse in the selected row.
+XMR0A RA0 SLREL0 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR0B RELB0 WLANY RA0 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR0C RELB0 SLREL0 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR0D RELB0 WLANY VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR0E REL0 RELB0 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the release gates
+XMR0F REL0 RELB0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
+XMR1A RA1 SLREL1 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR1B RELB1 WLANY RA1 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR1C RELB1 SLREL1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR1D RELB1 WLANY VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR1E REL1 RELB1 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the release gates
+XMR1F REL1 RELB1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
+XMR2A RA2 SLREL2 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR2B RELB2 WLANY RA2 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR2C RELB2 SLREL2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR2D RELB2 WLANY VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR2E REL2 RELB2 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the release gates
+XMR2F REL2 RELB2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
+XMR3A RA3 SLREL3 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR3B RELB3 WLANY RA3 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR3C RELB3 SLREL3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR3D RELB3 WLANY VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR3E REL3 RELB3 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the release gates
+XMR3F REL3 RELB3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
+XMR4A RA4 SLREL4 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR4B RELB4 WLANY RA4 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR4C RELB4 SLREL4 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR4D RELB4 WLANY VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR4E REL4 RELB4 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the release gates
+XMR4F REL4 RELB4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
+XMR5A RA5 SLREL5 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR5B RELB5 WLANY RA5 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR5C RELB5 SLREL5 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR5D RELB5 WLANY VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR5E REL5 RELB5 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the release gates
+XMR5F REL5 RELB5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
+XMR6A RA6 SLREL6 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR6B RELB6 WLANY RA6 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR6C RELB6 SLREL6 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR6D RELB6 WLANY VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR6E REL6 RELB6 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the release gates
+XMR6F REL6 RELB6 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
+XMR7A RA7 SLREL7 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR7B RELB7 WLANY RA7 VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR, drives the bleed gate
+XMR7C RELB7 SLREL7 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR7D RELB7 WLANY VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XMR7E REL7 RELB7 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the release gates
+XMR7F REL7 RELB7 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
+
 * SL drivers
-xsl0 SLEN0 SLENB0 SLREL0 SLRELB0 SLD0 VPGM VDD VSS squef_sldrv
-xsl1 SLEN1 SLENB1 SLREL1 SLRELB1 SLD1 VPGM VDD VSS squef_sldrv
-xsl2 SLEN2 SLENB2 SLREL2 SLRELB2 SLD2 VPGM VDD VSS squef_sldrv
-xsl3 SLEN3 SLENB3 SLREL3 SLRELB3 SLD3 VPGM VDD VSS squef_sldrv
-xsl4 SLEN4 SLENB4 SLREL4 SLRELB4 SLD4 VPGM VDD VSS squef_sldrv
-xsl5 SLEN5 SLENB5 SLREL5 SLRELB5 SLD5 VPGM VDD VSS squef_sldrv
-xsl6 SLEN6 SLENB6 SLREL6 SLRELB6 SLD6 VPGM VDD VSS squef_sldrv
-xsl7 SLEN7 SLENB7 SLREL7 SLRELB7 SLD7 VPGM VDD VSS squef_sldrv
+xsl0 SLEN0 SLENB0 REL0 RELB0 SLD0 VPGM VDD VSS squef_sldrv
+xsl1 SLEN1 SLENB1 REL1 RELB1 SLD1 VPGM VDD VSS squef_sldrv
+xsl2 SLEN2 SLENB2 REL2 RELB2 SLD2 VPGM VDD VSS squef_sldrv
+xsl3 SLEN3 SLENB3 REL3 RELB3 SLD3 VPGM VDD VSS squef_sldrv
+xsl4 SLEN4 SLENB4 REL4 RELB4 SLD4 VPGM VDD VSS squef_sldrv
+xsl5 SLEN5 SLENB5 REL5 RELB5 SLD5 VPGM VDD VSS squef_sldrv
+xsl6 SLEN6 SLENB6 REL6 RELB6 SLD6 VPGM VDD VSS squef_sldrv
+xsl7 SLEN7 SLENB7 REL7 RELB7 SLD7 VPGM VDD VSS squef_sldrv
 
 * SL straps, driver to row 3 (estimate, 0.75 Ohm a cell pitch)
 xstrap0_0 SLD0 SL0_0 Rparasitic r=0.75

@@ -16,6 +16,9 @@ XM5 X XB VDD VDD sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28
 XM6 OKB OK VDD VDD sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, static
 XM7 OKB OK VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, static
 XM8 X OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; several times XM5 at every corner
+* EN is held at VDD while OK is low, so XM1 stays off whatever IN does and EN does not float. A
+* floating EN in every forced shifter was one cause of the stalled power-up transients.
+XM13 EN OK VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, only defines the node
 
 * outputs
 XM9 OUT XB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives a driver input, small for leakage

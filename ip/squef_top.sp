@@ -48,10 +48,11 @@ xinv_pd7 PD7_N PD7 VDDC VSS sg13g2_inv_1
 xpor VDDC PGMOK VDD VSS squef_por
 
 * level shifters
-xls_rwlen0 RWLEN0 RWLEN0_N VDD RWLEN0_H RWLENB0_H VDD VSS squef_ls
-xls_rwlen1 RWLEN1 RWLEN1_N VDD RWLEN1_H RWLENB1_H VDD VSS squef_ls
-xls_rwlen2 RWLEN2 RWLEN2_N VDD RWLEN2_H RWLENB2_H VDD VSS squef_ls
-xls_rwlen3 RWLEN3 RWLEN3_N VDD RWLEN3_H RWLENB3_H VDD VSS squef_ls
+* Every shifter takes PGMOK, so with VDDC off each one is forced into its safe state.
+xls_rwlen0 RWLEN0 RWLEN0_N PGMOK RWLEN0_H RWLENB0_H VDD VSS squef_ls
+xls_rwlen1 RWLEN1 RWLEN1_N PGMOK RWLEN1_H RWLENB1_H VDD VSS squef_ls
+xls_rwlen2 RWLEN2 RWLEN2_N PGMOK RWLEN2_H RWLENB2_H VDD VSS squef_ls
+xls_rwlen3 RWLEN3 RWLEN3_N PGMOK RWLEN3_H RWLENB3_H VDD VSS squef_ls
 xls_wwlen0 WWLEN0 WWLEN0_N PGMOK WWLEN0_H WWLENB0_H VDD VSS squef_ls
 xls_wwlen1 WWLEN1 WWLEN1_N PGMOK WWLEN1_H WWLENB1_H VDD VSS squef_ls
 xls_wwlen2 WWLEN2 WWLEN2_N PGMOK WWLEN2_H WWLENB2_H VDD VSS squef_ls
@@ -64,28 +65,30 @@ xls_slen4 SLEN4 SLEN4_N PGMOK SLEN4_H SLENB4_H VDD VSS squef_ls
 xls_slen5 SLEN5 SLEN5_N PGMOK SLEN5_H SLENB5_H VDD VSS squef_ls
 xls_slen6 SLEN6 SLEN6_N PGMOK SLEN6_H SLENB6_H VDD VSS squef_ls
 xls_slen7 SLEN7 SLEN7_N PGMOK SLEN7_H SLENB7_H VDD VSS squef_ls
-xls_slrel0 SLREL0 SLREL0_N VDD SLREL0_H SLRELB0_H VDD VSS squef_ls
-xls_slrel1 SLREL1 SLREL1_N VDD SLREL1_H SLRELB1_H VDD VSS squef_ls
-xls_slrel2 SLREL2 SLREL2_N VDD SLREL2_H SLRELB2_H VDD VSS squef_ls
-xls_slrel3 SLREL3 SLREL3_N VDD SLREL3_H SLRELB3_H VDD VSS squef_ls
-xls_slrel4 SLREL4 SLREL4_N VDD SLREL4_H SLRELB4_H VDD VSS squef_ls
-xls_slrel5 SLREL5 SLREL5_N VDD SLREL5_H SLRELB5_H VDD VSS squef_ls
-xls_slrel6 SLREL6 SLREL6_N VDD SLREL6_H SLRELB6_H VDD VSS squef_ls
-xls_slrel7 SLREL7 SLREL7_N VDD SLREL7_H SLRELB7_H VDD VSS squef_ls
+xls_slrel0 SLREL0 SLREL0_N PGMOK SLREL0_H SLRELB0_H VDD VSS squef_ls
+xls_slrel1 SLREL1 SLREL1_N PGMOK SLREL1_H SLRELB1_H VDD VSS squef_ls
+xls_slrel2 SLREL2 SLREL2_N PGMOK SLREL2_H SLRELB2_H VDD VSS squef_ls
+xls_slrel3 SLREL3 SLREL3_N PGMOK SLREL3_H SLRELB3_H VDD VSS squef_ls
+xls_slrel4 SLREL4 SLREL4_N PGMOK SLREL4_H SLRELB4_H VDD VSS squef_ls
+xls_slrel5 SLREL5 SLREL5_N PGMOK SLREL5_H SLRELB5_H VDD VSS squef_ls
+xls_slrel6 SLREL6 SLREL6_N PGMOK SLREL6_H SLRELB6_H VDD VSS squef_ls
+xls_slrel7 SLREL7 SLREL7_N PGMOK SLREL7_H SLRELB7_H VDD VSS squef_ls
 xls_pgmen PGMEN PGMEN_N PGMOK PGMEN_H HDRB VDD VSS squef_ls
-xls_bl_pcg BL_PCG BL_PCG_N VDD PCG PCGB_H VDD VSS squef_ls
-xls_bl_loadb BL_LOADB BL_LOADB_N VDD LOADB LOAD_H VDD VSS squef_ls
-xls_saen SAEN SAEN_N VDD SAEN_H SAENB_H VDD VSS squef_ls
-xls_vsel VSEL VSEL_N VDD VSEL_H VSELB_H VDD VSS squef_ls
-xls_cmpen CMPEN CMPEN_N VDD CMPEN_H CMPENB_H VDD VSS squef_ls
-xls_pd0 PD0 PD0_N VDD PD0_H PDB0_H VDD VSS squef_ls
-xls_pd1 PD1 PD1_N VDD PD1_H PDB1_H VDD VSS squef_ls
-xls_pd2 PD2 PD2_N VDD PD2_H PDB2_H VDD VSS squef_ls
-xls_pd3 PD3 PD3_N VDD PD3_H PDB3_H VDD VSS squef_ls
-xls_pd4 PD4 PD4_N VDD PD4_H PDB4_H VDD VSS squef_ls
-xls_pd5 PD5 PD5_N VDD PD5_H PDB5_H VDD VSS squef_ls
-xls_pd6 PD6 PD6_N VDD PD6_H PDB6_H VDD VSS squef_ls
-xls_pd7 PD7 PD7_N VDD PD7_H PDB7_H VDD VSS squef_ls
+xls_bl_pcg BL_PCG BL_PCG_N PGMOK PCG PCGB_H VDD VSS squef_ls
+* The load shifter takes its inputs swapped and drives LOADB from OUTB, so PGMOK low leaves the
+* loads off (LOADB high) like every other forced output.
+xls_bl_loadb BL_LOADB_N BL_LOADB PGMOK LOAD_H LOADB VDD VSS squef_ls
+xls_saen SAEN SAEN_N PGMOK SAEN_H SAENB_H VDD VSS squef_ls
+xls_vsel VSEL VSEL_N PGMOK VSEL_H VSELB_H VDD VSS squef_ls
+xls_cmpen CMPEN CMPEN_N PGMOK CMPEN_H CMPENB_H VDD VSS squef_ls
+xls_pd0 PD0 PD0_N PGMOK PD0_H PDB0_H VDD VSS squef_ls
+xls_pd1 PD1 PD1_N PGMOK PD1_H PDB1_H VDD VSS squef_ls
+xls_pd2 PD2 PD2_N PGMOK PD2_H PDB2_H VDD VSS squef_ls
+xls_pd3 PD3 PD3_N PGMOK PD3_H PDB3_H VDD VSS squef_ls
+xls_pd4 PD4 PD4_N PGMOK PD4_H PDB4_H VDD VSS squef_ls
+xls_pd5 PD5 PD5_N PGMOK PD5_H PDB5_H VDD VSS squef_ls
+xls_pd6 PD6 PD6_N PGMOK PD6_H PDB6_H VDD VSS squef_ls
+xls_pd7 PD7 PD7_N PGMOK PD7_H PDB7_H VDD VSS squef_ls
 
 * array
 xarray RWLEN0_H RWLEN1_H RWLEN2_H RWLEN3_H RWLENB0_H RWLENB1_H RWLENB2_H RWLENB3_H WWLEN0_H WWLEN1_H

@@ -1,7 +1,8 @@
 // SQUEF sequencer
 
 module squef_seq #(
-  parameter int PGM_CYCLES = 1000
+  parameter int PGM_CYCLES = 1000,
+  parameter int SETTLE_CYCLES = 8
 ) (
   input  logic       CLK,
   input  logic       RSTn,
@@ -25,9 +26,9 @@ module squef_seq #(
   output logic       BUSY
 );
 
-  localparam int COUNT_BITS = $clog2(PGM_CYCLES + 1);
+  localparam int COUNT_BITS = $clog2((PGM_CYCLES > SETTLE_CYCLES ? PGM_CYCLES : SETTLE_CYCLES) + 1);
 
-  typedef enum logic [2:0] {
+  typedef enum logic [3:0] {
     IDLE,
     PRECHARGE,
     DEVELOP,
@@ -35,7 +36,8 @@ module squef_seq #(
     FINISH,
     WORDLINE,
     PULSE,
-    RELEASE
+    RELEASE,
+    SETTLE
   } state_t;
 
   state_t state, next;
@@ -49,17 +51,18 @@ module squef_seq #(
   logic       data;
   logic       verify;
   logic       loading;
+  logic       verify_after;
   logic [1:0] pd_row;
   logic       pd_valid;
   logic       need_load;
+  logic       load_done;
   logic [1:0] next_row;
   logic [2:0] next_column;
   logic       next_verify;
   logic       reading, writing;
   logic [COUNT_BITS-1:0] count;
 
-  logic [3:0] wordline_early, wordline_late;
-  logic       load_early, load_late;
+  logic       precharge_early, loads_late;
 
   // Synchronise reset release
   always_ff @(posedge CLK or negedge RSTn)
@@ -82,11 +85,16 @@ module squef_seq #(
   assign start_read    = state == IDLE && RD && !rd_last && !PGM;
   assign start_program = state == IDLE && PGM && !pgm_last && !RD;
   assign need_load     = !pd_valid || pd_row != A[4:3];
+  assign load_done     = state == FINISH && loading;
 
   // Select the command in force
+  // A verify of a row that PD does not hold first reads that row at the read tap into PD, so the
+  // compare never judges one row against the data of another.
   assign next_row    = start_read || start_program ? A[4:3] : row;
   assign next_column = start_read || start_program ? A[2:0] : column;
-  assign next_verify = start_read ? TM_EN : start_program ? 1'b0 : verify;
+  assign next_verify = start_read    ? TM_EN && !need_load :
+                       start_program ? 1'b0 :
+                       load_done && verify_after ? 1'b1 : verify;
   assign reading     = next == PRECHARGE || next == DEVELOP || next == SENSE;
   assign writing     = next == WORDLINE || next == PULSE || next == RELEASE;
 
@@ -99,14 +107,19 @@ module squef_seq #(
           next = PRECHARGE;
         else if (start_program && DIN)
           next = WORDLINE;
-      PRECHARGE: next = DEVELOP;
+      PRECHARGE: if (verify) next = DEVELOP;
+                 else next = SENSE;
       DEVELOP:   next = SENSE;
       SENSE:     next = FINISH;
-      FINISH:    if (loading && data) next = WORDLINE;
+      FINISH:    if (loading && verify_after) next = PRECHARGE;
+                 else if (loading && data) next = WORDLINE;
                  else next = IDLE;
       WORDLINE:  next = PULSE;
       PULSE:     if (count == 0) next = RELEASE;
-      RELEASE:   next = IDLE;
+      // Hold off the next command while the SL driver lets SL down through its bleed, because a
+      // read that starts before its pull-down is back sees a read path of several kOhm.
+      RELEASE:   next = SETTLE;
+      SETTLE:    if (count == 0) next = IDLE;
       default:   next = IDLE;
     endcase
   end
@@ -114,27 +127,34 @@ module squef_seq #(
   // Step the state and hold the command
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
-      state   <= IDLE;
-      row     <= '0;
-      column  <= '0;
-      data    <= 1'b0;
-      verify  <= 1'b0;
-      loading <= 1'b0;
-      count   <= '0;
+      state        <= IDLE;
+      row          <= '0;
+      column       <= '0;
+      data         <= 1'b0;
+      verify       <= 1'b0;
+      loading      <= 1'b0;
+      verify_after <= 1'b0;
+      count        <= '0;
     end else begin
-      state <= next;
+      state  <= next;
+      verify <= next_verify;
 
       if (start_read || start_program) begin
-        row     <= A[4:3];
-        column  <= A[2:0];
-        data    <= DIN;
-        verify  <= next_verify;
-        loading <= start_program && need_load;
+        row          <= A[4:3];
+        column       <= A[2:0];
+        data         <= start_program && DIN;
+        loading      <= need_load && (start_program || TM_EN);
+        verify_after <= start_read && TM_EN && need_load;
+      end else if (load_done) begin
+        loading      <= 1'b0;
+        verify_after <= 1'b0;
       end
 
       if (next == PULSE && state != PULSE)
         count <= COUNT_BITS'(PGM_CYCLES - 1);
-      else if (state == PULSE && count != 0)
+      else if (next == SETTLE && state != SETTLE)
+        count <= COUNT_BITS'(SETTLE_CYCLES - 1);
+      else if ((state == PULSE || state == SETTLE) && count != 0)
         count <= count - 1'b1;
     end
 
@@ -146,7 +166,7 @@ module squef_seq #(
       pd_valid <= 1'b0;
     end else if (start_program && !need_load) begin
       PD[A[2:0]] <= PD[A[2:0]] | DIN;
-    end else if (state == FINISH && loading) begin
+    end else if (load_done) begin
       PD       <= DQ | (8'(data) << column);
       pd_row   <= row;
       pd_valid <= 1'b1;
@@ -155,46 +175,42 @@ module squef_seq #(
   // Register the macro controls
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
-      wordline_early <= '0;
-      load_early     <= 1'b0;
-      BL_PCG         <= 1'b0;
-      SAEN           <= 1'b0;
-      CMPEN          <= 1'b0;
-      VSEL           <= 1'b0;
-      WWLEN          <= '0;
-      SLREL          <= '0;
-      SLEN           <= '0;
-      PGMEN          <= 1'b0;
-      BUSY           <= 1'b0;
+      RWLEN           <= '0;
+      precharge_early <= 1'b0;
+      SAEN            <= 1'b0;
+      CMPEN           <= 1'b0;
+      VSEL            <= 1'b0;
+      WWLEN           <= '0;
+      SLREL           <= '0;
+      SLEN            <= '0;
+      PGMEN           <= 1'b0;
+      BUSY            <= 1'b0;
     end else begin
-      wordline_early <= reading ? 4'b0001 << next_row : '0;
-      load_early     <= next == DEVELOP || next == SENSE;
-      BL_PCG         <= next == PRECHARGE;
-      SAEN           <= next == SENSE;
-      CMPEN          <= next == FINISH && next_verify;
-      VSEL           <= (reading || next == FINISH) && next_verify;
-      WWLEN          <= writing ? 4'b0001 << next_row : '0;
-      SLREL          <= writing ? ~(8'b1 << next_column) : '0;
-      SLEN           <= next == PULSE ? 8'b1 << next_column : '0;
+      RWLEN           <= reading ? 4'b0001 << next_row : '0;
+      precharge_early <= next == PRECHARGE;
+      SAEN            <= next == SENSE;
+      CMPEN           <= next == FINISH && next_verify;
+      VSEL            <= (reading || next == FINISH) && next_verify;
+      WWLEN           <= writing ? 4'b0001 << next_row : '0;
+      SLREL           <= writing ? ~(8'b1 << next_column) : '0;
+      SLEN            <= next == PULSE ? 8'b1 << next_column : '0;
       // The header stays on for the clock after SL, so SL falls through its own slow driver and
       // not with VPGM, whose collapse would push edge current through the column's other fuses.
-      PGMEN          <= next == PULSE || next == RELEASE;
-      BUSY           <= next != IDLE;
+      PGMEN           <= next == PULSE || next == RELEASE;
+      BUSY            <= next != IDLE;
     end
 
-  // Hold loads and RWL half a clock past SAEN
-  // The falling-edge copies keep RWL and BL_LOADB on for half a clock after SAEN falls, so the
-  // SR latches have settled before BL is released.
+  // Switch the loads on the falling edges
+  // The loads and the VREF string take the second half of the precharge clock and the first half
+  // of the sense clock. The StrongARM samples its inputs as SAEN rises and decides within a few ns,
+  // so the loads turn off half a clock later while SAEN still holds the decision, and RWL falls
+  // one more half clock later, after BL has stopped drawing current. A verify develops for one more
+  // clock, because the verify tap settles about five times slower than the read tap.
   always_ff @(negedge CLK or negedge reset_n)
-    if (!reset_n) begin
-      wordline_late <= '0;
-      load_late     <= 1'b0;
-    end else begin
-      wordline_late <= wordline_early;
-      load_late     <= load_early;
-    end
+    if (!reset_n) loads_late <= 1'b0;
+    else          loads_late <= state == PRECHARGE || state == DEVELOP;
 
-  assign RWLEN    = wordline_early | wordline_late;
-  assign BL_LOADB = !(load_early | load_late);
+  assign BL_PCG   = precharge_early && !loads_late;
+  assign BL_LOADB = !loads_late;
 
 endmodule

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-EXPECT = re.compile(r"^\s*expect\s+(dout|pfb|selected)\s+(\S+)\s*$")
+EXPECT = re.compile(r"^\s*expect\s+(dout_start|pfb_start|dout|pfb|selected)\s+(\S+)\s*$")
 FUSE = re.compile(r"xf_r(\d)c(\d)\b", re.I)
 
 
@@ -136,8 +136,44 @@ def bus_value(waves, prefix, moment, level):
     return word
 
 
+def start_value(expectations, kind):
+    """The one stated start of a latch kind, or None where the deck states none."""
+    found = [value for name, value in expectations if name == kind]
+    if len(found) > 1:
+        raise BenchError(f"the deck states {len(found)} values of {kind}, not one")
+    return found[0] if found else None
+
+
+def check_starts(waves, expectations, done, wanted):
+    """Each latch must start where the deck says, opposite to the first verdict that it gives."""
+    level, time = logic_level(waves), waves["time"]
+    before = done[0]["rise"] - 1e-9 if done else time[-1]
+    dout_start = start_value(expectations, "dout_start")
+    if dout_start is None:
+        raise BenchError("the deck states no 'expect dout_start', the SFF latches' start")
+    if wanted["dout"]:
+        same = ~(dout_start ^ wanted["dout"][0]) & 0xFF
+        if same:
+            raise BenchError(f"DOUT starts at 0x{dout_start:02X}, not opposite to the first read "
+                             f"0x{wanted['dout'][0]:02X} (bits 0x{same:02X})")
+    seen = bus_value(waves, "dout", before, level)
+    if seen != dout_start:
+        raise BenchError(f"DOUT is 0x{seen:02X} before the first sense, the deck states 0x{dout_start:02X}")
+    pfb_start = start_value(expectations, "pfb_start")
+    if wanted["pfb"]:
+        if pfb_start is None:
+            raise BenchError("the deck expects verdicts but states no 'expect pfb_start'")
+        if pfb_start == wanted["pfb"][0]:
+            raise BenchError(f"PFb starts at {pfb_start}, the first verdict that it must give")
+        seen = int(value_at(time, column(waves, "pfb"), before) > level)
+        if seen != pfb_start:
+            raise BenchError(f"PFb is {seen} before the first sense, the deck states {pfb_start}")
+    return dout_start
+
+
 def sense_errors(waves, expectations):
-    """Wrong DOUT bits after each read and wrong PFb verdicts after each verify, and the reads' times."""
+    """Wrong DOUT bits after each read and wrong PFb verdicts after each verify, and the reads' times.
+    Each read also carries the word expected before it: the read ahead of it, or the stated start."""
     level = logic_level(waves)
     wanted = {"dout": [value for kind, value in expectations if kind == "dout"],
               "pfb": [value for kind, value in expectations if kind == "pfb"]}
@@ -147,10 +183,13 @@ def sense_errors(waves, expectations):
     if len(reads) != len(wanted["dout"]) or len(verifies) != len(wanted["pfb"]):
         raise BenchError(f"the run made {len(reads)} reads and {len(verifies)} verifies, "
                          f"the deck expects {len(wanted['dout'])} and {len(wanted['pfb'])}")
+    previous = check_starts(waves, expectations, done, wanted)
     errors = 0
     for one, expected in zip(reads, wanted["dout"]):
         one["dout"] = bus_value(waves, "dout", one["sample"], level)
         one["expected"] = expected
+        one["before"] = previous
+        previous = expected
         errors += bin(one["dout"] ^ expected).count("1")
         print(f"read at {one['rise'] * 1e9:8.1f} ns: DOUT 0x{one['dout']:02X}, expected 0x{expected:02X}")
     for one, expected in zip(verifies, wanted["pfb"]):
@@ -165,10 +204,10 @@ def access_ns(waves, reads):
     time, level = waves["time"], logic_level(waves)
     rd, dout0 = column(waves, "rd"), column(waves, "dout0")
     starts = crossings(time, rd, level, "rise")
-    worst, previous = None, None
+    worst = None
     for one in reads:
-        bit = one["expected"] & 1
-        if previous is not None and bit != previous:
+        bit, previous = one["expected"] & 1, one["before"] & 1
+        if bit != previous:
             start = max((moment for moment in starts if moment < one["rise"]), default=None)
             if start is None:
                 raise BenchError(f"no RD edge before the read at {one['rise'] * 1e9:.1f} ns")
@@ -177,7 +216,6 @@ def access_ns(waves, reads):
             if edges:
                 delay = (edges[-1] - start) * 1e9
                 worst = delay if worst is None else max(worst, delay)
-        previous = bit
     if worst is None:
         raise BenchError("no read changed DOUT0, so no access time was measured")
     return worst
@@ -197,7 +235,7 @@ def fuse_currents(waves):
 
 def program_currents(waves, selected):
     """The selected fuse's least current over the middle of its pulse, and the most in any other fuse
-    while the selected word line is up (from 10% of its swing rising to 10 ns after it falls back)."""
+    while the selected word line is up (from 10% of its swing rising to 50 ns after it falls back)."""
     time, currents = waves["time"], fuse_currents(waves)
     names = [name for name in waves if re.search(r"wwl\d$", name)]
     if len(names) != 1:
@@ -209,7 +247,10 @@ def program_currents(waves, selected):
     rises, falls = crossings(time, wordline, 0.1 * swing, "rise"), crossings(time, wordline, 0.1 * swing, "fall")
     if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
         raise BenchError(f"the word line rose {len(rises)} and fell {len(falls)} times, not once each")
-    first, last = rises[0], falls[0] + 10e-9
+    # Take the tail too, because a pulse cut short lets SL and VPGM down after the word line.
+    first, last = rises[0], falls[0] + 50e-9
+    if last > time[-1]:
+        raise BenchError(f"the run ends {(last - time[-1]) * 1e9:.1f} ns before the window after the word line falls")
     chosen = [abs(value) for value in currents[selected]]
     peak = max(chosen)
     if peak < 1e-3:

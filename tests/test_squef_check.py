@@ -35,14 +35,15 @@ def write_case(folder, columns, expectations):
     (folder / "run.log").write_text("".join(f"expect {line}\n" for line in expectations))
 
 
-def read_run(reads, stop=600e-9, delays=None, wrong=None):
-    """Reads every 100 ns of the given bytes: RD at 10 ns, SAEN 70 to 90 ns, DOUT after a delay."""
+def read_run(reads, stop=600e-9, delays=None, wrong=None, start=0):
+    """Reads every 100 ns of the given bytes: RD at 10 ns, SAEN 70 to 90 ns, DOUT after a delay.
+    DOUT starts at start."""
     delays = delays or [65e-9] * len(reads)
     columns = {"time": [index * STEP for index in range(int(round(stop / STEP)) + 1)]}
     columns["vddc"] = [VDDC] * len(columns["time"])
     rd, saen = [], []
     bits = {bit: [] for bit in range(8)}
-    previous = 0
+    previous = start
     for number, word in enumerate(reads):
         base = number * 100e-9
         rd += [(base + 10e-9, 1), (base + 30e-9, 0)]
@@ -56,23 +57,28 @@ def read_run(reads, stop=600e-9, delays=None, wrong=None):
     columns["saen"] = signal(saen, stop)
     columns["vsel"] = signal([], stop)
     for bit in range(8):
-        columns[f"dout{bit}"] = signal(bits[bit], stop)
+        columns[f"dout{bit}"] = signal(bits[bit], stop, start_level=(start >> bit & 1) * VDDC)
     columns["pfb"] = signal([], stop)
     return columns
 
 
+def sense(folder):
+    waves = squef_check.read_waves(folder / "waves.txt")
+    errors, reads = squef_check.sense_errors(waves, squef_check.read_expectations(folder / "run.log"))
+    return waves, errors, reads
+
+
 def test_known_access_and_no_errors(tmp_path):
     print("checking two reads with a 65 ns access")
-    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0xA5", "dout 0x5A"])
-    waves = squef_check.read_waves(tmp_path / "waves.txt")
-    errors, reads = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    write_case(tmp_path, read_run([0xA5, 0x5A], start=0x5A), ["dout_start 0x5A", "dout 0xA5", "dout 0x5A"])
+    waves, errors, reads = sense(tmp_path)
     assert errors == 0
     assert squef_check.access_ns(waves, reads) == pytest.approx(65.0, abs=0.3)
 
 
 def test_wrong_bits_are_counted(tmp_path):
     print("checking a read with two wrong bits")
-    write_case(tmp_path, read_run([0xA5, 0x5A], wrong={1: 0x81}), ["dout 0xA5", "dout 0x5A"])
+    write_case(tmp_path, read_run([0xA5, 0x5A], wrong={1: 0x81}, start=0x5A), ["dout_start 0x5A", "dout 0xA5", "dout 0x5A"])
     waves = squef_check.read_waves(tmp_path / "waves.txt")
     errors, _ = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
     assert errors == 2
@@ -80,32 +86,57 @@ def test_wrong_bits_are_counted(tmp_path):
 
 def test_swapped_expectation_is_an_error(tmp_path):
     print("checking expectations in the wrong order")
-    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0x5A", "dout 0xA5"])
-    waves = squef_check.read_waves(tmp_path / "waves.txt")
-    errors, _ = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+    write_case(tmp_path, read_run([0xA5, 0x5A], start=0xA5), ["dout_start 0xA5", "dout 0x5A", "dout 0xA5"])
+    _, errors, _ = sense(tmp_path)
     assert errors == 16
 
 
-@pytest.mark.parametrize("delays", [[60e-9, 60e-9, 80e-9, 70e-9], [60e-9, 80e-9, 60e-9, 70e-9]])
+@pytest.mark.parametrize("delays", [[60e-9, 60e-9, 80e-9, 70e-9], [80e-9, 60e-9, 60e-9, 70e-9],
+                                    [60e-9, 60e-9, 60e-9, 80e-9]])
 def test_access_takes_the_worst_in_either_order(tmp_path, delays):
     print(f"checking the worst access of {[round(d * 1e9) for d in delays]} ns")
-    write_case(tmp_path, read_run([0x01, 0x00, 0x01, 0x00], delays=delays), ["dout 1", "dout 0", "dout 1", "dout 0"])
+    write_case(tmp_path, read_run([0x01, 0x00, 0x01, 0x00], delays=delays, start=0xFE),
+               ["dout_start 0xFE", "dout 1", "dout 0", "dout 1", "dout 0"])
     waves = squef_check.read_waves(tmp_path / "waves.txt")
     _, reads = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
     assert squef_check.access_ns(waves, reads) == pytest.approx(80.0, abs=0.3)
 
 
-def test_no_toggle_gives_no_access(tmp_path):
-    print("checking that an unchanged DOUT0 gives no access time")
-    write_case(tmp_path, read_run([0x01, 0x01]), ["dout 1", "dout 1"])
-    waves = squef_check.read_waves(tmp_path / "waves.txt")
-    _, reads = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
+def test_dead_dout0_gives_no_access(tmp_path):
+    print("checking that a DOUT0 that never moves gives no access time")
+    write_case(tmp_path, read_run([0x01, 0x00], start=0xFE, wrong={0: 0x01}), ["dout_start 0xFE", "dout 1", "dout 0"])
+    waves, errors, reads = sense(tmp_path)
+    assert errors == 1
     with pytest.raises(squef_check.BenchError):
         squef_check.access_ns(waves, reads)
 
 
-def test_verify_verdicts(tmp_path):
-    print("checking a passing and a failing verify")
+@pytest.mark.parametrize("lines", [["dout 0xA5", "dout 0x5A"],
+                                   ["dout_start 0x5A", "dout_start 0x5A", "dout 0xA5", "dout 0x5A"]])
+def test_latch_start_must_be_stated_once(tmp_path, lines):
+    print(f"checking that {lines[:2]} is refused as a start")
+    write_case(tmp_path, read_run([0xA5, 0x5A], start=0x5A), lines)
+    with pytest.raises(squef_check.BenchError):
+        sense(tmp_path)
+
+
+@pytest.mark.parametrize("start", [0x00, 0xFF, 0x5B])
+def test_latch_start_must_oppose_the_first_read(tmp_path, start):
+    print(f"checking that a start of 0x{start:02X} before a read of 0xA5 is refused")
+    write_case(tmp_path, read_run([0xA5, 0x5A], start=start), [f"dout_start 0x{start:02X}", "dout 0xA5", "dout 0x5A"])
+    with pytest.raises(squef_check.BenchError):
+        sense(tmp_path)
+
+
+def test_latch_start_must_be_seen(tmp_path):
+    print("checking that DOUT must show the stated start before the first sense")
+    write_case(tmp_path, read_run([0xA5, 0x5A], start=0x00), ["dout_start 0x5A", "dout 0xA5", "dout 0x5A"])
+    with pytest.raises(squef_check.BenchError):
+        sense(tmp_path)
+
+
+def verify_run(verdicts, start):
+    """Verifies at 70 and 170 ns, PFb starting at start and taking each verdict 10 ns after SAEN falls."""
     stop = 300e-9
     columns = {"time": [index * STEP for index in range(int(round(stop / STEP)) + 1)]}
     columns["vddc"] = [VDDC] * len(columns["time"])
@@ -114,15 +145,33 @@ def test_verify_verdicts(tmp_path):
     columns["vsel"] = signal([(40e-9, 1), (99e-9, 0), (140e-9, 1), (199e-9, 0)], stop)
     for bit in range(8):
         columns[f"dout{bit}"] = signal([], stop)
-    columns["pfb"] = signal([(100e-9, 1), (200e-9, 0)], stop)
-    write_case(tmp_path, columns, ["pfb 1", "pfb 0"])
-    waves = squef_check.read_waves(tmp_path / "waves.txt")
-    errors, _ = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
-    assert errors == 0
-    write_case(tmp_path, columns, ["pfb 0", "pfb 1"])
-    waves = squef_check.read_waves(tmp_path / "waves.txt")
-    errors, _ = squef_check.sense_errors(waves, squef_check.read_expectations(tmp_path / "run.log"))
-    assert errors == 2
+    columns["pfb"] = signal([(100e-9, verdicts[0]), (200e-9, verdicts[1])], stop, start_level=start * VDDC)
+    return columns
+
+
+def test_verify_verdicts(tmp_path):
+    print("checking a passing and a failing verify, in both orders")
+    write_case(tmp_path, verify_run([1, 0], 0), ["dout_start 0x00", "pfb_start 0", "pfb 1", "pfb 0"])
+    assert sense(tmp_path)[1] == 0
+    write_case(tmp_path, verify_run([0, 1], 1), ["dout_start 0x00", "pfb_start 1", "pfb 0", "pfb 1"])
+    assert sense(tmp_path)[1] == 0
+    write_case(tmp_path, verify_run([1, 1], 0), ["dout_start 0x00", "pfb_start 0", "pfb 1", "pfb 0"])
+    assert sense(tmp_path)[1] == 1
+    write_case(tmp_path, verify_run([0, 1], 0), ["dout_start 0x00", "pfb_start 0", "pfb 1", "pfb 0"])
+    assert sense(tmp_path)[1] == 2
+
+
+def test_dead_compare_fails(tmp_path):
+    print("checking that a compare resting at the first verdict is refused")
+    write_case(tmp_path, verify_run([0, 1], 0), ["dout_start 0x00", "pfb_start 0", "pfb 0", "pfb 1"])
+    with pytest.raises(squef_check.BenchError):
+        sense(tmp_path)
+    write_case(tmp_path, verify_run([1, 0], 1), ["dout_start 0x00", "pfb_start 0", "pfb 1", "pfb 0"])
+    with pytest.raises(squef_check.BenchError):
+        sense(tmp_path)
+    write_case(tmp_path, verify_run([1, 0], 0), ["dout_start 0x00", "pfb 1", "pfb 0"])
+    with pytest.raises(squef_check.BenchError):
+        sense(tmp_path)
 
 
 def fuse_case(folder, selected_ma, others_ua, read_ua=400.0):
@@ -158,6 +207,39 @@ def test_program_currents(tmp_path, others):
     assert iunsel == pytest.approx(40e-6, rel=1e-3)
 
 
+def add_bump(folder, cell, start, stop, amperes):
+    """Adds a current pulse to one fuse of a written program case."""
+    lines = (folder / "waves.txt").read_text().splitlines()
+    header = lines[0].split()
+    index = header.index(f"@b.xdut.xarray.xf_{cell}.bstate[i]")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        if start <= float(words[0]) <= stop:
+            words[index] = f"{float(words[index]) + amperes:.9e}"
+        rows.append(" ".join(words))
+    (folder / "waves.txt").write_text("\n".join([lines[0]] + rows) + "\n")
+
+
+@pytest.mark.parametrize("start, counted", [(355e-9, True), (385e-9, False)])
+def test_program_tail_after_the_word_line(tmp_path, start, counted):
+    print(f"checking a 60 uA bump {start * 1e9:.0f} ns into a run whose word line falls at 320 ns")
+    fuse_case(tmp_path, 25.0, {(1, 7): 20.0})
+    add_bump(tmp_path, "r1c7", start, start + 5e-9, 60e-6)
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    _, iunsel = squef_check.program_currents(waves, "r3c7")
+    assert iunsel == pytest.approx(60e-6 if counted else 20e-6, rel=1e-3)
+
+
+def test_program_run_too_short_fails(tmp_path):
+    print("checking that a run ending within 50 ns of the word line's fall fails")
+    fuse_case(tmp_path, 25.0, {})
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    kept = [line for line in lines[1:] if float(line.split()[0]) <= 350e-9]
+    (tmp_path / "waves.txt").write_text("\n".join([lines[0]] + kept) + "\n")
+    assert squef_check.main(["program", "--dir", str(tmp_path)]) == 1
+
+
 def test_program_without_word_line_fails(tmp_path):
     print("checking that a run with no word line pulse fails")
     fuse_case(tmp_path, 25.0, {})
@@ -179,12 +261,13 @@ def test_missing_files_fail(tmp_path):
 
 def test_garbled_input_fails(tmp_path):
     print("checking that garbled waveforms and expectations fail")
-    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0xA5", "dout 0x5A"])
+    write_case(tmp_path, read_run([0xA5, 0x5A], start=0x5A), ["dout_start 0x5A", "dout 0xA5", "dout 0x5A"])
+    assert squef_check.main(["read", "--dir", str(tmp_path)]) == 0
     text = (tmp_path / "waves.txt").read_text().split("\n")
     text[5] = text[5].replace("e", "x", 1)
     (tmp_path / "waves.txt").write_text("\n".join(text))
     assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
-    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0xZZ", "dout 0x5A"])
+    write_case(tmp_path, read_run([0xA5, 0x5A], start=0x5A), ["dout_start 0x5A", "dout 0xZZ", "dout 0x5A"])
     assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
-    write_case(tmp_path, read_run([0xA5, 0x5A]), ["dout 0xA5"])
+    write_case(tmp_path, read_run([0xA5, 0x5A], start=0x5A), ["dout_start 0x5A", "dout 0xA5"])
     assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1

@@ -108,14 +108,14 @@ meas tran other_high max v(rwlen1) from=60n to=240n
 * that delay must lie between 0.1 ns and 2 ns.
 let delay = t_pcg_on - t_clk
 let errors = (delay lt 0.1n) + (delay gt 2n)
-let errors = errors + (abs(t_pcg_off - t_clk - 20n - delay) gt 1n)
-let errors = errors + (abs(t_load_on - t_clk - 20n - delay) gt 1n)
-let errors = errors + (abs(t_saen_on - t_clk - 40n - delay) gt 1n)
-let errors = errors + (abs(t_saen_off - t_clk - 60n - delay) gt 1n)
-let errors = errors + (abs(t_load_off - t_clk - 70n - delay) gt 1n)
+let errors = errors + (abs(t_pcg_off - t_clk - 10n - delay) gt 1n)
+let errors = errors + (abs(t_load_on - t_clk - 10n - delay) gt 1n)
+let errors = errors + (abs(t_saen_on - t_clk - 20n - delay) gt 1n)
+let errors = errors + (abs(t_load_off - t_clk - 30n - delay) gt 1n)
+let errors = errors + (abs(t_saen_off - t_clk - 40n - delay) gt 1n)
 let errors = errors + (abs(t_rwl_on - t_clk - delay) gt 1n)
-let errors = errors + (abs(t_rwl_off - t_clk - 70n - delay) gt 1n)
-let errors = errors + (abs(t_busy_off - t_clk - 80n - delay) gt 1n)
+let errors = errors + (abs(t_rwl_off - t_clk - 40n - delay) gt 1n)
+let errors = errors + (abs(t_busy_off - t_clk - 60n - delay) gt 1n)
 let errors = errors + (other_high gt half)
 
 * Report
@@ -123,7 +123,7 @@ let clk_to_out_ns = delay * 1e9
 let pcg_ns = (t_pcg_on - t_rd) * 1e9
 let loadb_ns = (t_load_on - t_rd) * 1e9
 let saen_ns = (t_saen_on - t_rd) * 1e9
-let release_ns = (t_rwl_off - t_saen_off) * 1e9
+let release_ns = (t_rwl_off - t_load_off) * 1e9
 echo cosim_clk_to_out_ns = $&clk_to_out_ns
 echo cosim_pcg_ns = $&pcg_ns
 echo cosim_loadb_ns = $&loadb_ns

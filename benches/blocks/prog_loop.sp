@@ -5,107 +5,155 @@ Vdd vdd 0 {vdd}
 Vddc vddc 0 {vddc}
 
 * core-side enables through the core's output resistance
-* WWL and the header go on at 20 ns, the other column is released at 30 ns, SL goes on at 60 ns,
-* and all go off again in reverse order from 200 ns.
-Vwwl wwlc 0 PWL(0 0 20n 0 20.2n {vddc} 240n {vddc} 240.2n 0)
-Vwwlb wwlcb 0 PWL(0 {vddc} 20n {vddc} 20.2n 0 240n 0 240.2n {vddc})
-Vsl slc 0 PWL(0 0 60n 0 60.2n {vddc} 200n {vddc} 200.2n 0)
-Vslb slcb 0 PWL(0 {vddc} 60n {vddc} 60.2n 0 200n 0 200.2n {vddc})
-Rwwl wwlc wwlin 1k
-Rwwlb wwlcb wwlinb 1k
-Rhdr wwlc hdrin 1k
-Rhdrb wwlcb hdrinb 1k
-Rsl slc slin 1k
-Rslb slcb slinb 1k
-Vrel relc 0 PWL(0 0 30n 0 30.2n {vddc} 230n {vddc} 230.2n 0)
-Vrelb relcb 0 PWL(0 {vddc} 30n {vddc} 30.2n 0 230n 0 230.2n {vddc})
-Rrel relc relin 1k
-Rrelb relcb relinb 1k
+* Row 0 of column A is programmed first: WWL0 and the header go on at 20 ns, column B is released
+* at 30 ns, SL A goes on at 60 ns, and all go off again in reverse order from 200 ns. The fuse of
+* that cell blows open during the pulse. Row 1 of column B is then programmed the same way from
+* 300 ns, with column A released, so the intact fuse of row 1 in column A sees whatever SL A kept.
+.param vc={vddc}
+Vwwl0 wwl0c 0 PWL(0 0 20n 0 20.2n {vc} 240n {vc} 240.2n 0)
+Vwwl0b wwl0cb 0 PWL(0 {vc} 20n {vc} 20.2n 0 240n 0 240.2n {vc})
+Vwwl1 wwl1c 0 PWL(0 0 300n 0 300.2n {vc} 520n {vc} 520.2n 0)
+Vwwl1b wwl1cb 0 PWL(0 {vc} 300n {vc} 300.2n 0 520n 0 520.2n {vc})
+Vhdr hdrc 0 PWL(0 0 20n 0 20.2n {vc} 240n {vc} 240.2n 0 300n 0 300.2n {vc} 520n {vc} 520.2n 0)
+Vhdrb hdrcb 0 PWL(0 {vc} 20n {vc} 20.2n 0 240n 0 240.2n {vc} 300n {vc} 300.2n 0 520n 0 520.2n {vc})
+Vsla slac 0 PWL(0 0 60n 0 60.2n {vc} 200n {vc} 200.2n 0)
+Vslab slacb 0 PWL(0 {vc} 60n {vc} 60.2n 0 200n 0 200.2n {vc})
+Vrela relac 0 PWL(0 0 310n 0 310.2n {vc} 510n {vc} 510.2n 0)
+Vrelab relacb 0 PWL(0 {vc} 310n {vc} 310.2n 0 510n 0 510.2n {vc})
+Vslb slbc 0 PWL(0 0 340n 0 340.2n {vc} 480n {vc} 480.2n 0)
+Vslbb slbcb 0 PWL(0 {vc} 340n {vc} 340.2n 0 480n 0 480.2n {vc})
+Vrelb relbc 0 PWL(0 0 30n 0 30.2n {vc} 230n {vc} 230.2n 0)
+Vrelbb relbcb 0 PWL(0 {vc} 30n {vc} 30.2n 0 230n 0 230.2n {vc})
+Rwwl0 wwl0c wwl0in 1k
+Rwwl0b wwl0cb wwl0inb 1k
+Rwwl1 wwl1c wwl1in 1k
+Rwwl1b wwl1cb wwl1inb 1k
+Rhdr hdrc hdrin 1k
+Rhdrb hdrcb hdrinb 1k
+Rsla slac slain 1k
+Rslab slacb slainb 1k
+Rrela relac relain 1k
+Rrelab relacb relainb 1k
+Rslb slbc slbin 1k
+Rslbb slbcb slbinb 1k
+Rrelb relbc relbin 1k
+Rrelbb relbcb relbinb 1k
 
 * power-on detector and shifters
 Xpor vddc pgmok vdd 0 squef_por
-Xlswwl wwlin wwlinb pgmok wwlen wwlenb vdd 0 squef_ls
+Xlswwl0 wwl0in wwl0inb pgmok wwlen0 wwlenb0 vdd 0 squef_ls
+Xlswwl1 wwl1in wwl1inb pgmok wwlen1 wwlenb1 vdd 0 squef_ls
 Xlshdr hdrin hdrinb pgmok hdren hdrenb vdd 0 squef_ls
-Xlssl slin slinb pgmok slen slenb vdd 0 squef_ls
-Xlsrel relin relinb pgmok slrel slrelb vdd 0 squef_ls
+Xlssla slain slainb pgmok slena slenba vdd 0 squef_ls
+Xlsrela relain relainb pgmok slrela slrelba vdd 0 squef_ls
+Xlsslb slbin slbinb pgmok slenb slenbb vdd 0 squef_ls
+Xlsrelb relbin relbinb pgmok slrelb slrelbb vdd 0 squef_ls
 
 * program header and its gate buffer, as placed in the array
-XMH1 hgb hdrenb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the second stage only
-XMH2 hgb hdrenb 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off in standby, kept small
-XMH3 hg hgb vdd vdd sg13_hv_pmos w=12u l=0.4u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; turns the header off in a few ns
-XMH4 hg hgb 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; weak, so VPGM steps up over a few ns
-XMH vpgm hg vdd vdd sg13_hv_pmos w=800u l=0.4u ng=80 as=155p ad=152p ps=851u pd=830.4u ; 9 Ohm at ss 3.6 V 125 C for 22 mA
+XMH1 hgb hdrenb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as in the array
+XMH2 hgb hdrenb 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
+XMH3 hg hgb vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as in the array
+XMH4 hg hgb 0 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
+XMH vpgm hg vdd vdd sg13_hv_pmos w=800u l=0.4u ng=80 as=155p ad=152p ps=851u pd=830.4u ; as in the array
 
-* source-line driver of the column, never released here
-Xsldrv slen slenb 0 vdd sl vpgm vdd 0 squef_sldrv
+* word-line sense, as placed in the array, rows 2 and 3 held low
+XMW1 wla1 wwl0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
+XMW2 wla2 wwl1 wla1 vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
+XMW3 wla3 0 wla2 vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
+XMW4 wloff 0 wla3 vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
+XMW5 wloff wwl0 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as in the array
+XMW6 wloff wwl1 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as in the array
+XMW9 wlany wloff vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
+XMW10 wlany wloff 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
 
-* row driver of the selected row, read word line off
-Xrow 0 vdd wwlen wwlenb rwl wwl vdd 0 squef_rowdrv
-XRwwl wwl wwlfar Rparasitic R=30
-Cwwl wwlfar 0 3p ; program gates of the other seven columns
+* release of each SL driver, SLREL or any WWL up, as placed in the array
+XMRAA raa slrela vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
+XMRAB relba wlany raa vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
+XMRAC relba slrela 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as in the array
+XMRAD relba wlany 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as in the array
+XMRAE rela relba vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
+XMRAF rela relba 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
+XMRBA rab slrelb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
+XMRBB relbb wlany rab vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
+XMRBC relbb slrelb 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as in the array
+XMRBD relbb wlany 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as in the array
+XMRBE relb relbb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
+XMRBF relb relbb 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
 
-* strap to the farthest cell and the array ground return
-XRstrap sl slfar Rparasitic R=3
+* source-line drivers of columns A and B, with straps to the farthest cell
+Xsldrva slena slenba rela relba sla vpgm vdd 0 squef_sldrv
+XRstrapa sla slafar Rparasitic R=3
+Xsldrvb slenb slenbb relb relbb slb vpgm vdd 0 squef_sldrv
+XRstrapb slb slbfar Rparasitic R=3
+
+* row drivers of rows 0 and 1, read word lines off
+Xrow0 0 vdd wwlen0 wwlenb0 rwl0 wwl0 vdd 0 squef_rowdrv
+XRwwl0 wwl0 wwl0far Rparasitic R=30
+Cwwl0 wwl0far 0 3p ; program gates of the other six columns
+Xrow1 0 vdd wwlen1 wwlenb1 rwl1 wwl1 vdd 0 squef_rowdrv
+XRwwl1 wwl1 wwl1far Rparasitic R=30
+Cwwl1 wwl1far 0 3p ; program gates of the other six columns
+
+* array ground return
 XRvss vssarr 0 Rparasitic R=3
 
-* selected cell, intact fuse that does not blow
-Vsel slfar ftsel 0
-Xfsel ftsel ftbit0 squef_fuse r=100 rblow=100
-Xbit0 ftbit0 bl rwl wwlfar vssarr squef_bit
-
-* unselected cells of the same column
-Vun1 slfar ft1 0
+* column A: row 0 programmed and blowing to 1 MOhm, rows 1 to 3 intact
+Vsel slafar ftsel 0
+Xfsel ftsel ftbit0 squef_fuse r=100 rblow=1Meg
+Xbit0 ftbit0 bla rwl0 wwl0far vssarr squef_bit
+Vun1 slafar ft1 0
 Xf1 ft1 ftbit1 squef_fuse r=100 rblow=100
-Xbit1 ftbit1 bl 0 0 vssarr squef_bit
-Vun2 slfar ft2 0
+Xbit1 ftbit1 bla rwl1 wwl1far vssarr squef_bit
+Vun2 slafar ft2 0
 Xf2 ft2 ftbit2 squef_fuse r=100 rblow=100
-Xbit2 ftbit2 bl 0 0 vssarr squef_bit
-Vun3 slfar ft3 0
+Xbit2 ftbit2 bla 0 0 vssarr squef_bit
+Vun3 slafar ft3 0
 Xf3 ft3 ftbit3 squef_fuse r=100 rblow=100
-Xbit3 ftbit3 bl 0 0 vssarr squef_bit
+Xbit3 ftbit3 bla 0 0 vssarr squef_bit
 
-* a cell of the selected row on a released column
+* column B: row 0 released in the first program, row 1 programmed in the second, both intact
 * Its SL driver returns to VSS outside the array, so a held SL would draw current from the
 * selected cell's ground drop.
-Xsldrvrel 0 vdd slrel slrelb slb vpgm vdd 0 squef_sldrv
-XRstrapb slb slbfar Rparasitic R=3
-Vrow1 slbfar ftrow 0
-Xfrow ftrow ftbitrow squef_fuse r=100 rblow=100
-Xbitrow ftbitrow blb rwl wwlfar vssarr squef_bit
-XRblb blb 0 Rparasitic R=100
+Vrow0 slbfar ftrow0 0
+Xfrow0 ftrow0 ftbitrow0 squef_fuse r=100 rblow=100
+Xbitrow0 ftbitrow0 blb rwl0 wwl0far vssarr squef_bit
+Vrow1 slbfar ftrow1 0
+Xfrow1 ftrow1 ftbitrow1 squef_fuse r=100 rblow=100
+Xbitrow1 ftbitrow1 blb rwl1 wwl1far vssarr squef_bit
 
-* bit line held low by its precharge
-XRbl bl 0 Rparasitic R=100
+* bit lines held low by their precharge
+XRbla bla 0 Rparasitic R=100
+XRblb blb 0 Rparasitic R=100
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vdd vpgm sl ftsel ftbit0 xbit0.n wwlfar vsel#branch vun1#branch vun2#branch vun3#branch vrow1#branch
-echo "prog_loop: running 260 ns"
-tran 0.05n 260n
+save vdd vpgm sla slafar ftsel ftbit0 xbit0.n vsel#branch vun1#branch vun2#branch vun3#branch vrow0#branch vrow1#branch
+echo "prog_loop: running 560 ns"
+tran 0.05n 560n
 
-* selected fuse current
-meas tran isel avg vsel#branch from=150n to=190n
+* selected fuse current, before the fuse blows
+meas tran isel avg vsel#branch from=110n to=160n
 let prog_isel_ma = isel*1000
 echo "prog_isel_ma = $&prog_isel_ma"
 
 * switches and wiring, the loop less fuse and strip
 let vfuse = v(ftsel)-v(xbit0.n)
-meas tran vfusem avg vfuse from=150n to=190n
+meas tran vfusem avg vfuse from=110n to=160n
 let vsup = v(vdd)[0]
 let prog_rswitch_ohm = (vsup-vfusem)/isel
 let prog_rfuse_ohm = vfusem/isel
 echo "prog_rswitch_ohm = $&prog_rswitch_ohm"
 echo "prog_rfuse_ohm = $&prog_rfuse_ohm"
-meas tran vpgmm avg v(vpgm) from=150n to=190n
+meas tran vpgmm avg v(vpgm) from=110n to=160n
 let prog_rheader_ohm = (vsup-vpgmm)/isel
 echo "prog_rheader_ohm = $&prog_rheader_ohm"
 
-* unselected cells of the column and of the row, settled and peak
+* unselected cells of the first program, settled and peak
 * The peak comes from the SL and WWL edges charging each unselected cell, not from a program current.
-let iun = max(max(abs(vun1#branch), abs(vun2#branch)), max(abs(vun3#branch), abs(vrow1#branch)))
-meas tran iunavg avg iun from=150n to=190n
-meas tran iunmax max iun from=0 to=260n
+let iun = max(max(abs(vun1#branch), abs(vun2#branch)), max(abs(vun3#branch), abs(vrow0#branch)))
+meas tran iunavg avg iun from=110n to=160n
+meas tran iunmax max iun from=0 to=290n
 let prog_iunsel_na = iunavg*1e9
 let prog_iunsel_peak_ua = iunmax*1e6
 echo "prog_iunsel_na = $&prog_iunsel_na"
@@ -116,5 +164,15 @@ let i90 = 0.9*isel
 meas tran tslon when vsel#branch=$&i90 rise=1
 let prog_sl_on_ns = (tslon-60.1n)*1e9
 echo "prog_sl_on_ns = $&prog_sl_on_ns"
+
+* blown fuse, SL A left behind it, and the intact fuse of row 1 in the next program
+meas tran iopen find vsel#branch at=195n
+let prog_blown_ua = abs(iopen)*1e6
+echo "prog_blown_ua = $&prog_blown_ua"
+meas tran prog_blown_sl_v find v(sla) at=290n
+let inext = abs(vun1#branch)
+meas tran inextmax max inext from=290n to=560n
+let prog_blown_next_ua = inextmax*1e6
+echo "prog_blown_next_ua = $&prog_blown_next_ua"
 .endc
 .end

@@ -3,7 +3,7 @@
 * Go straight to gmin stepping for every operating point. The plain first Newton pass can overflow
 * in the timer of the fuse model at -40 C and 3.6 V, which voids the run.
 .option method=gear reltol=1e-4 noopiter
-.param rdut=5k vsel=0 qinit=0 loadoff=70n
+.param rdut=5k vsel=0 qinit=0
 
 * one column: four cells on a bit line, the selected one in row 0, SL held at VSS by its driver
 .subckt bench_column BL RWL PCG LOADB SAEN VREF Q DOUT VDD VDDC VSS rsel=100
@@ -27,14 +27,16 @@ vsupply vdd 0 {vdd}
 vbitline vddcol0 0 {vdd}
 vcore vddc 0 {vddc}
 
-* controls from 300 Ohm sources with 1 ns edges
+* controls from 300 Ohm sources with 1 ns edges, in the sequencer's phases
+* The loads turn on as PCG falls, SAEN rises 10 ns later (30 ns at the verify tap), the loads turn
+* off 10 ns after SAEN, and RWL falls with SAEN.
 vpcg pcgsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 rpcg pcgsrc pcg 300
-vrwl rwlsrc 0 pwl(0 {vdd} {loadoff} {vdd} {loadoff+1n} 0)
+vrwl rwlsrc 0 pwl(0 {vdd} {50n+20n*vsel} {vdd} {51n+20n*vsel} 0)
 rrwl rwlsrc rwl 300
-vloadb loadbsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0 {loadoff} 0 {loadoff+1n} {vdd})
+vloadb loadbsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0 {40n+20n*vsel} 0 {41n+20n*vsel} {vdd})
 rloadb loadbsrc loadb 300
-vsaen saensrc 0 pwl(0 0 40n 0 41n {vdd} 60n {vdd} 61n 0)
+vsaen saensrc 0 pwl(0 0 {30n+20n*vsel} 0 {31n+20n*vsel} {vdd} {50n+20n*vsel} {vdd} {51n+20n*vsel} 0)
 rsaen saensrc saen 300
 vvsel vselsrc 0 {vdd*vsel}
 rvsel vselsrc vsel 300
@@ -52,13 +54,13 @@ xcol5 bl5 rwl pcg loadb saen vref q5 dout5 vdd vddc 0 bench_column rsel=100
 xcol6 bl6 rwl pcg loadb saen vref q6 dout6 vdd vddc 0 bench_column rsel=9k
 xcol7 bl7 rwl pcg loadb saen vref q7 dout7 vdd vddc 0 bench_column rsel=9k
 
-* latch start states
+* latch start states, the neighbours opposite to the value that they read
 .ic v(q0)={vdd*qinit} v(xcol0.xsff.qb)={vdd*(1-qinit)}
-.ic v(q1)=0 v(xcol1.xsff.qb)={vdd}
+.ic v(q1)={vdd} v(xcol1.xsff.qb)=0
 .ic v(q2)=0 v(xcol2.xsff.qb)={vdd}
-.ic v(q3)=0 v(xcol3.xsff.qb)={vdd}
+.ic v(q3)={vdd} v(xcol3.xsff.qb)=0
 .ic v(q4)=0 v(xcol4.xsff.qb)={vdd}
-.ic v(q5)=0 v(xcol5.xsff.qb)={vdd}
+.ic v(q5)={vdd} v(xcol5.xsff.qb)=0
 .ic v(q6)=0 v(xcol6.xsff.qb)={vdd}
 .ic v(q7)=0 v(xcol7.xsff.qb)={vdd}
 
@@ -67,14 +69,11 @@ set num_threads=1
 save v(q0) v(dout0) v(saen) v(vdd) v(vddc) v(bl0) v(vref) i(vbitline)
 
 * fixed states, each latch starting from the opposite value
-* The last two cases turn the loads off 10 ns after SAEN rises, to show that Q holds when the
-* loads stop before SAEN falls.
-set names = ( sff_q100 sff_q5k sff_v3k sff_v9k sff_q100_short sff_q5k_short )
-set states = ( 100 5000 3000 9000 100 5000 )
-set selects = ( 0 0 1 1 0 0 )
-set starts = ( 1 0 1 0 1 0 )
-set loadoffs = ( 70n 70n 70n 70n 50n 50n )
-set edges = ( fall rise fall rise fall rise )
+set names = ( sff_q100 sff_q5k sff_v3k sff_v9k )
+set states = ( 100 5000 3000 9000 )
+set selects = ( 0 0 1 1 )
+set starts = ( 1 0 1 0 )
+set edges = ( fall rise fall rise )
 set decision = 0
 set i = 0
 foreach name $names
@@ -83,7 +82,6 @@ foreach name $names
   alterparam rdut = $states[$i]
   alterparam vsel = $selects[$i]
   alterparam qinit = $starts[$i]
-  alterparam loadoff = $loadoffs[$i]
   reset
   tran 100p 80n
   let qend = v(q0)[length(v(q0))-1]
@@ -97,7 +95,7 @@ foreach name $names
   echo "$name = $&bit"
   if $i eq 1
     let ibl = 1
-    meas tran ibl avg i(vbitline) from=35n to=39n
+    meas tran ibl avg i(vbitline) from=25n to=29n
     if ibl lt 0
       let iblma = -1000*ibl
       echo "sff_ibl_ma = $&iblma"
@@ -124,7 +122,6 @@ end
 
 * threshold search, latch starting at 0
 alterparam qinit = 0
-alterparam loadoff = 70n
 alterparam vsel = 0
 set lower = 300
 set upper = 4000
@@ -143,7 +140,7 @@ repeat 10
 end
 let dvth = -1e6
 let before = 1000*(v(bl0) - v(vref))
-meas tran dvth find before at=39.5n
+meas tran dvth find before at=29.5n
 let rth = ($lower + $upper)/2
 if dvth gt -1e5
   echo "sff_rth_read_ohm = $&rth"
@@ -168,7 +165,7 @@ repeat 10
 end
 let dvth = -1e6
 let before = 1000*(v(bl0) - v(vref))
-meas tran dvth find before at=39.5n
+meas tran dvth find before at=49.5n
 let rth = ($lower + $upper)/2
 if dvth gt -1e5
   echo "sff_rth_verify_ohm = $&rth"

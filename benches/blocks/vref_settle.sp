@@ -19,11 +19,14 @@ vflipflop vddsff 0 {vdd}
 vcore vddc 0 {vddc}
 
 * controls from 300 Ohm sources with 1 ns edges
+* SAEN rises half a clock after the loads at the read tap and one and a half clocks after them at
+* the verify tap, as the sequencer sets it. The loads then stay on, so the string reaches its
+* final level.
 vpcg pcgsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 rpcg pcgsrc pcg 300
 vloadb loadbsrc 0 pwl(0 {vdd} 20n {vdd} 21n 0)
 rloadb loadbsrc loadb 300
-vsaen saensrc 0 pwl(0 0 40n 0 41n {vdd} 60n {vdd} 61n 0)
+vsaen saensrc 0 pwl(0 0 {30n+20n*vsel} 0 {31n+20n*vsel} {vdd} {50n+20n*vsel} {vdd} {51n+20n*vsel} 0)
 rsaen saensrc saen 300
 vvsel vselsrc 0 {vdd*vsel}
 rvsel vselsrc vsel 300
@@ -52,6 +55,8 @@ set num_threads=1
 save v(vref) i(vstring) i(vflipflop)
 set taps = ( read verify )
 set selects = ( 0 1 )
+set saentimes = ( 30n 50n )
+set kickends = ( 35n 55n )
 set levelnames = ( vref_read_v vref_verify_v )
 set settlenames = ( vref_settle_read_pct vref_settle_verify_pct )
 set kicknames = ( vref_kick_read_mv vref_kick_verify_mv )
@@ -74,8 +79,8 @@ foreach tap $taps
   let ion = 1e3
   let isff = 1e3
   meas tran vfinal avg v(vref) from=230n to=240n
-  meas tran vsaen find v(vref) at=40n
-  meas tran vpeak max v(vref) from=40n to=45n
+  meas tran vsaen find v(vref) at=$saentimes[$i]
+  meas tran vpeak max v(vref) from=$saentimes[$i] to=$kickends[$i]
   meas tran ioff avg i(vstring) from=5n to=15n
   meas tran ion avg i(vstring) from=230n to=240n
   meas tran isff avg i(vflipflop) from=5n to=15n

@@ -20,7 +20,7 @@
   squef_seq #(.PGM_CYCLES(PGM_CYCLES)) dut (.*);
 
   squef_macro_stub macro (
-    .RWLEN, .WWLEN, .SLEN, .PGMEN, .BL_LOADB, .SAEN, .CMPEN, .PD, .DQ, .PFB
+    .RWLEN, .WWLEN, .SLEN, .PGMEN, .BL_LOADB, .SAEN, .VSEL, .CMPEN, .PD, .DQ, .PFB
   );
 
   always #10 CLK = !CLK;
@@ -117,7 +117,18 @@
         check(0, $sformatf("SL drivers hold VSS while WWL is off (SLREL %b SLEN %b)", SLREL, SLEN));
       if (|SLEN && PGMEN !== 1'b1 || PGMEN && !(|WWLEN) || $countones(SLEN) > 1)
         check(0, $sformatf("header on under a word line, with at most one SL (PGMEN %b SLEN %b)", PGMEN, SLEN));
-      if (SAEN && (BL_LOADB !== 1'b0 || !(|RWLEN) || BL_PCG))
-        check(0, "SAEN fires with a word line and the loads on, after precharge");
+      if (SAEN && (!(|RWLEN) || BL_PCG))
+        check(0, "SAEN high only with a word line on, after precharge");
+      if (BL_LOADB === 1'b0 && (!(|RWLEN) || BL_PCG))
+        check(0, "loads on only with a word line on, after precharge");
+      if (CMPEN && (SAEN || BL_LOADB !== 1'b1))
+        check(0, "compare only after the sense has ended");
     end
+  end
+
+  // Check that the loads are on as SAEN rises
+  always @(posedge SAEN) begin
+    #0.1;
+    if (RSTn === 1'b1 && BL_LOADB !== 1'b0)
+      check(0, "SAEN rises with the loads on");
   end

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = ROOT / "tests" / "rtl"
 SOURCES = [ROOT / "rtl" / "squef_seq.sv", HERE / "squef_macro_stub.sv"]
-TESTS = [("tb_pd_reset", 10), ("tb_reset", 10), ("tb_timing", 10), ("tb_timing", 1000)]
+TESTS = [("tb_pd_reset", 10), ("tb_pd_verify", 10), ("tb_reset", 10), ("tb_timing", 10), ("tb_timing", 1000)]
 TOTALS = re.compile(r"^(\d+) passed, (\d+) failed$")
 UNKNOWN = re.compile(r"^reset_unknown = (\d+)$")
 CELLS = re.compile(r"^\s+(\d+) cells$", re.M)

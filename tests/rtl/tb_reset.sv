@@ -58,10 +58,10 @@ module tb_reset #(
 
     $display("assert RSTn in a verify");
     command(1'b1, 1'b0, 1'b1, 5'd0, 1'b0);
-    @(posedge CLK);
+    repeat (3) @(posedge CLK);
     @(negedge CLK);
     #1;
-    check(BL_LOADB === 1'b0 && VSEL === 1'b1, "verify running");
+    check(BL_LOADB === 1'b0 && VSEL === 1'b1, "verify running after its loading read");
     RSTn = 1'b0;
     #1 check_outputs("at once");
     #1 RSTn = 1'b1;

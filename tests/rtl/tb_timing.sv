@@ -10,7 +10,7 @@ module tb_timing #(
 
   logic [7:0] held_pd;
   int         clocks, pulses, active;
-  int         wordline_on, wordline_off, source_on, source_off;
+  int         wordline_on, wordline_off, source_on, source_off, busy_off;
 
   // Step to just after the next rising edge
   task automatic next_edge();
@@ -26,23 +26,41 @@ module tb_timing #(
                     BL_PCG, BL_LOADB, SAEN, RWLEN, VSEL, CMPEN, BUSY));
   endtask
 
-  // Walk one read or verify through its five clocks
-  task automatic read_steps(input logic [1:0] row, input bit test_mode);
-    logic [3:0] line;
-    line = 4'b0001 << row;
-    command(1'b1, 1'b0, test_mode, {row, 3'd0}, 1'b0);
-    expect_read("capture edge", 1, 1, 0, line, test_mode, 0, 1);
-    next_edge();
-    expect_read("second edge", 0, 0, 0, line, test_mode, 0, 1);
-    next_edge();
-    expect_read("third edge", 0, 0, 1, line, test_mode, 0, 1);
-    next_edge();
-    expect_read("fourth edge", 0, 0, 0, line, test_mode, test_mode, 1);
+  // Step to just after the next falling edge
+  task automatic half_edge();
     @(negedge CLK);
     #1;
-    expect_read("half a clock later", 0, 1, 0, 4'b0000, test_mode, test_mode, 1);
+  endtask
+
+  // Walk one sense pass, from just after its first edge to just after its last
+  // The loads take the half clocks on either side of the SAEN edge, and RWL falls with SAEN. A
+  // verify develops for one more clock.
+  task automatic sense_steps(input string what, input logic [3:0] line, input bit test_mode);
+    expect_read({what, ", first edge"}, 1, 1, 0, line, test_mode, 0, 1);
+    half_edge();
+    expect_read({what, ", half a clock later"}, 0, 0, 0, line, test_mode, 0, 1);
     next_edge();
-    expect_read("fifth edge", 0, 1, 0, 4'b0000, 0, 0, 0);
+    if (test_mode) begin
+      expect_read({what, ", develop"}, 0, 0, 0, line, test_mode, 0, 1);
+      half_edge();
+      expect_read({what, ", develop, half a clock later"}, 0, 0, 0, line, test_mode, 0, 1);
+      next_edge();
+    end
+    expect_read({what, ", SAEN edge"}, 0, 0, 1, line, test_mode, 0, 1);
+    half_edge();
+    expect_read({what, ", loads off"}, 0, 1, 1, line, test_mode, 0, 1);
+    next_edge();
+    expect_read({what, ", SAEN falls"}, 0, 1, 0, 4'b0000, test_mode, test_mode, 1);
+    half_edge();
+    expect_read({what, ", compare"}, 0, 1, 0, 4'b0000, test_mode, test_mode, 1);
+    next_edge();
+  endtask
+
+  // Walk a read or a verify of a row that PD holds, in four or five clocks
+  task automatic read_steps(input logic [1:0] row, input bit test_mode);
+    command(1'b1, 1'b0, test_mode, {row, 3'd0}, 1'b0);
+    sense_steps(test_mode ? "verify" : "read", 4'b0001 << row, test_mode);
+    expect_read("done", 0, 1, 0, 4'b0000, 0, 0, 0);
   endtask
 
   // Record the program edges of one command, counted in clocks from the capturing edge
@@ -51,6 +69,7 @@ module tb_timing #(
     wordline_off = -1;
     source_on    = -1;
     source_off   = -1;
+    busy_off     = -1;
     command(1'b0, 1'b1, 1'b0, {row, column}, 1'b1);
     clocks = 0;
     while (clocks < PGM_CYCLES + 20) begin
@@ -58,6 +77,7 @@ module tb_timing #(
       if (wordline_on >= 0 && wordline_off < 0 && WWLEN === 4'b0000) wordline_off = clocks;
       if (source_on < 0 && SLEN === 8'b1 << column) source_on = clocks;
       if (source_on >= 0 && source_off < 0 && SLEN === 8'b0) source_off = clocks;
+      if (wordline_off >= 0 && busy_off < 0 && BUSY === 1'b0) busy_off = clocks;
       if (|WWLEN)
         check(SLREL === ~(8'b1 << column), $sformatf("SLREL %b with WWL on", SLREL));
       next_edge();
@@ -78,17 +98,26 @@ module tb_timing #(
     $display("Sequencer timing, PGM_CYCLES %0d", PGM_CYCLES);
     reset_sequence();
 
-    $display("read in five clocks");
+    $display("read in four clocks");
     read_steps(2'd1, 1'b0);
 
-    $display("verify in five clocks");
+    $display("verify of a row that PD does not hold reads it first");
+    macro.fuses[3] = 8'h96;
+    command(1'b1, 1'b0, 1'b1, 5'b11000, 1'b0);
+    sense_steps("loading read", 4'b1000, 1'b0);
+    check(PD === 8'h96, $sformatf("PD loaded from row 3 (PD %h, want 96)", PD));
+    sense_steps("verify", 4'b1000, 1'b1);
+    expect_read("done", 0, 1, 0, 4'b0000, 0, 0, 0);
+    check(PFB === 1'b1, "PFb passes on the loaded row");
+
+    $display("verify of the row that PD holds in five clocks");
     read_steps(2'd3, 1'b1);
 
-    $display("reads back to back every five clocks");
+    $display("reads back to back every four clocks");
     command(1'b1, 1'b0, 1'b0, 5'b00000, 1'b0);
-    repeat (3) next_edge();
+    repeat (2) next_edge();
     command(1'b1, 1'b0, 1'b0, 5'b01000, 1'b0);
-    check(BL_PCG === 1'b1 && RWLEN === 4'b0010, "second read starts five clocks after the first");
+    check(BL_PCG === 1'b1 && RWLEN === 4'b0010, "second read starts four clocks after the first");
     wait_idle(10);
 
     $display("RD held high starts one read");
@@ -118,7 +147,7 @@ module tb_timing #(
     $display("program with a first read of the row");
     macro.fuses[2] = 8'h41;
     program_steps(2'd2, 3'd2);
-    check(wordline_on == 4, $sformatf("WWL on %0d clocks after capture, after the read", wordline_on));
+    check(wordline_on == 3, $sformatf("WWL on %0d clocks after capture, after the read", wordline_on));
     check(source_on == wordline_on + 1, $sformatf("SL on %0d clocks after WWL", source_on - wordline_on));
     check(source_off - source_on == PGM_CYCLES, $sformatf("SL on for %0d clocks", source_off - source_on));
     check(wordline_off == source_off + 1, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
@@ -131,6 +160,7 @@ module tb_timing #(
     check(source_off - source_on == PGM_CYCLES, $sformatf("SL on for %0d clocks", source_off - source_on));
     check(wordline_off == source_off + 1, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
     check(PD === 8'hc5, $sformatf("PD takes the new bit (PD %h, want c5)", PD));
+    check(busy_off == wordline_off + 8, $sformatf("BUSY off %0d clocks after WWL", busy_off - wordline_off));
 
     $display("program with DIN 0");
     held_pd = PD;

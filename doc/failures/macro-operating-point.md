@@ -15,7 +15,13 @@ below the standby figure of about 0.5 uA and every other current that is judged.
 
 ## A related trap
 
-Setting the control variable xtrtol to 7, to undo the trtol of 1 that ngspice imposes once XSPICE
-devices are present, cut the time points of a read by 40 %. It also stopped about a quarter of the
-read runs with 'timestep too small' a few ns after BL_PCG rose, so the benches keep ngspice's own
-choice.
+ngspice lowers the truncation tolerance trtol from 7 to 1 once XSPICE devices are present, which
+roughly doubles the time points of a whole-macro run. Setting the control variable xtrtol back to 7
+cut the time points of a read by half, but stopped 5 of 9 reads at -40 C with 'timestep too
+small' about 3 ns after SAEN rose, in the StrongARM's regeneration. The `read`, `verify`, `macro`
+and `current` benches set xtrtol to 3. That cut the time points of a read at tt from 1539 to 1008
+and moved its access time by 0.01 %. With it, 41 whole-macro runs finished without a stop: 30
+reads (every process corner at -40 C and 2.7 V, all but tt at -40 C and 3.6 V, three corners at
+125 C, tt at 27 C, and 16 mismatch samples at 2.7 V), 6 verifies, 3 macro runs and 2 current
+runs. Do not raise it further without a sweep of
+every corner at -40 C.
