@@ -9,7 +9,7 @@ RTL := rtl/squef_seq.sv rtl/squef_seq_cosim.sv
 
 .PHONY: all cosim layout layout-picture test unit rtl-test signoff pending crossings clean
 
-all: cosim
+all: cosim layout
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
 
 cosim: $(COSIM)

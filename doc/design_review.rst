@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone,
 by working concrete cases through it by hand. A second reading of the plan added the power-up case
-at the end of the table. Each finding is listed with its failing case, its severity, the fix that the
+(row 14), the review of the first cut added rows 15 to 24, and drawing the column added row 25. Each finding is listed with its failing case, its severity, the fix that the
 design carries, and the test or run that covers it in this repository. A run named as ``bench`` at a
-corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them.
+corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them. Figures given as
+"in the runs made while designing" come from single ``signoff sim`` runs on the schematic; the
+README gives the CI run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +50,8 @@ corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of the
      - risks read, verify, access
      - Shifter delay budgeted at sf, -40 C, 3.6 V, 1.08 V, with input NMOS near 2 um against long,
        weak latch PMOS.
-     - ``read`` rows at sf with 3.6 V and -40 C. Block bench ``ls`` at that crossing.
+     - ``read`` rows at sf with 3.6 V and -40 C. Block bench ``ls`` at the crossings of
+       ``make crossings`` (doc/crossings.md): at most 2.16 ns against 5 ns.
    * - 5
      - The whole-sequence bench programmed at the corner's own supply, 2.7 V at sf and 125 C, where
        about 15 mA flows, below any honest blow level, so programmed bits read 0.
@@ -98,7 +101,8 @@ corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of the
        input common mode of 1.6 V.
      - inconsistency
      - SFF input range of 0.03 V to 2.1 V.
-     - Block bench ``sff_read`` in verify at fs (3.6 V, -40 C, bcs); ``verify`` bench at every corner.
+     - Block bench ``sff_read`` in verify at fs (3.6 V, -40 C, bcs) and at the crossings of
+       ``make crossings`` (doc/crossings.md), every decision right; ``verify`` bench at every corner.
    * - 12
      - With whole-clock phases SAEN comes 60 ns after an RD that arrives just after an edge, so the
        50 ns access is out of reach.
@@ -120,3 +124,91 @@ corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of the
      - Row powerup_forced (block bench ``por`` at sf, -40 C, 3.6 V): a WWL shifter started set with
        ``.ic`` is forced off in 0.9 ns and stays off through a 1 V/ms VDDC ramp. ``powerup`` bench at
        sf, 3.6 V and -40 C.
+   * - 15
+     - Four of six power-up runs stopped with 'timestep too small' as VDD passed 0.3 to 0.7 V, with
+       strip current above jmax in the stalled steps.
+     - risks the powerup row
+     - The jmax currents were only in rejected Newton iterates (jmax is about 2 mV across the strip).
+       At low VDD the SLs floated, because the SLREL shifters were free and the pull-down waited on
+       SL. Every shifter is now forced by PGMOK, a forced shifter holds its EN node, and the SL
+       pull-down no longer waits on SL alone. The bench holds the sequencer's reset levels, places
+       step breakpoints at the ramps and runs at reltol 1e-4.
+     - Row powerup: four of six runs finish, at most 0.22 uA. ff and ss at -40 C still stop, so the
+       row stays in ``signoff/pending`` with its attempts in the power-up failure note.
+   * - 16
+     - Unselected fuses reached 84 to 90 uA at the WWL and SL edges at every corner.
+     - risks program_unselected
+     - Slower WWL final stage (2 um over 1 um) and slower SL pull-up gate.
+     - Rows program_unselected (ss) and program_unselected_fast (ff, fs), ``program`` bench at 3.6 V,
+       -40 and 125 C: 27.0 to 36.8 uA in the runs made while designing.
+   * - 17
+     - The loads drew about 2.8 mA for about 50 ns a read at tt, 3.3 V, and RWL fell with the loads
+       on, so BL swung to VDD (1.83 mA average).
+     - read current
+     - Half-clock phases: loads and VREF string on 10 ns either side of SAEN, RWL off half a clock
+       after them; a verify develops for one more clock.
+     - Row read_current (``current`` bench at tt): 0.81 mA in the runs made while designing. Stretch
+       row access_50ns.
+   * - 18
+     - Mismatch covered the read tap only; no sample run of the verify tap or of ``squef_por``'s
+       release, and ``sff_offset`` seemed to show twice the spread that ``sff_read`` implies.
+     - risks verify and power-up
+     - Own sample rows on short block benches. Paired runs on the same draws show that
+       ``sff_offset`` and the threshold inside a column agree within 1 mV a sample; the earlier
+       figure was taken at ff, where the offset is 1.5 to 2 times that at tt.
+     - Rows mismatch_verify (``sffv``, 50 samples at -40 and 125 C) and por_mismatch (``por_mc``,
+       50 samples at -40 and 125 C). The compare's mismatch is not run.
+   * - 19
+     - The whole sign-off took 46 minutes on 8 cores.
+     - risks the CI time
+     - Two reads with opposite latch starts, shorter preambles, a two-bit ``macro`` sequence, fewer
+       time points (xtrtol 3, a 2 ns step cap).
+     - The README's bench times and CI's total. The 30-minute aim is not met yet.
+   * - 20
+     - RSTn low during a program pulse cleared every control at once, and the header turned off
+       faster than the SL pull-up, so VPGM collapsed through the selected fuse (286 uA in unselected
+       fuses at ss, -40 C).
+     - program_unselected in a state users reach
+     - The header turns off in about 100 ns, and a NOR of the four WWLs releases every SL driver
+       while any WWL is up.
+     - Row program_abort (``program`` bench with RSTn low mid-pulse, ss, 3.6 V, -40 and 125 C):
+       29.7 and 18.8 uA in the runs made while designing. A PGMOK drop mid-pulse is not run.
+   * - 21
+     - With VDDC off, the RWLEN, SLREL, BL_PCG, BL_LOADB, SAEN, VSEL, CMPEN and PD shifters were
+       free, so a LOADB or RWL latch could settle on and draw current.
+     - powerup and standby with the core off
+     - All 38 shifters take PGMOK. The BL_LOADB shifter has its inputs swapped and drives LOADB from
+       OUTB, so forcing leaves the loads off.
+     - Row core_off (``coreoff`` bench, every latch started set, ff, 3.6 V, 125 C): 0.32 uA in the
+       runs made while designing. ``powerup`` starts every latch leaning to its unsafe state.
+   * - 22
+     - The compare's latch started at the verdict that the macro bench's one verify expects, so a
+       dead compare scored 0 errors.
+     - function rows weaker than they claim
+     - Every latch starts opposite to its first expected verdict. The deck states its starts, and
+       ``squef_check.py`` fails a run whose start equals the first expected value.
+     - ``macro`` bench (compare starts at a pass, the verify must fail), ``verify`` bench, and the
+       unit tests of ``squef_check.py``.
+   * - 23
+     - A verify compared against whatever row PD held: after a DIN 0 command to row 3, a verify of
+       row 2 passed an under-blown bit.
+     - false pass of a trim bit
+     - A verify of a row that PD does not hold first reads that row into PD.
+     - Icarus test ``tests/rtl/tb_pd_verify.sv``; the ``verify`` bench verifies row 2 with PD empty,
+       then row 1 while PD holds row 2.
+   * - 24
+     - The SL pull-down waited on SL itself, so a fuse that blew open left SL at VPGM.
+     - risks program_unselected beyond the 9 kOhm states
+     - A weak bleed that waits only on the pull-up gate takes SL down, and the main pull-down turns
+       on once SL has stayed low for about 20 ns. The sequencer holds off the next command for eight
+       clocks after a pulse, because a read that starts while SL is still up keeps the pull-down off
+       (see the SL driver's second-state failure note).
+     - Block bench ``prog_loop``: a 1 MOhm blown state, then a program of another row, 29.6 uA in the
+       other row's intact fuse and SL at 0.5 mV after the blow. ``macro`` bench at sf.
+   * - 25
+     - In the drawn column the VSS and VSSB substrate ties met in one substrate net, and LVS found
+       the two ports shorted.
+     - blocks LVS
+     - The cells' area is marked as its own substrate, tied to VSSB. In silicon the two grounds
+       still meet there, beside the array's ground rail, as the schematic assumes.
+     - lvs of ``signoff/squef_core.toml``.

@@ -92,7 +92,8 @@ def render(config_path, corners, command, status, output, table, figures, starte
     if not figures:
         lines.append("| none | | no figure was printed |")
     problems = [line for line in output.splitlines()
-                if re.search(r"error|fail|missed|not measured|void", line, re.I)]
+                if not FIGURES.match(line.strip())
+                and re.search(r"error|fail|missed|not measured|void", line, re.I)]
     lines += ["", "## Failures and misses", ""]
     lines += [f"- {line.strip()}" for line in problems] or ["None were printed."]
     return "\n".join(lines) + "\n"
@@ -104,6 +105,7 @@ def write_atomically(path, text):
     handle, name = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
     with os.fdopen(handle, "w") as stream:
         stream.write(text)
+    os.chmod(name, 0o644)
     os.replace(name, path)
 
 

@@ -30,48 +30,104 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 ## Results
 
-Every figure below comes from a whole-macro transient of the schematic (every analog block as
-transistors, with estimated wire loads and the sequencer co-simulated in Icarus). No layout is drawn
-yet, so no figure comes from an extracted netlist, and the real-number model is not built.
-All figures are from the CI run of commit 9942b31 (`bash .ci/run` on a clean clone, 2026-12-23), on the schematic.
+Every figure below comes from the CI run of commit 65e8002 (`bash .ci/run` on a clean clone,
+2026-12-23). The whole-macro benches simulate every analog block as transistors, with estimated wire
+loads and the sequencer co-simulated in Icarus. Column 0 (`squef_core`: four cells, their sense
+flip-flop and the VREF generator) is drawn, and every whole-macro run simulates its extraction
+(capacitance only) with the other seven columns as schematic. The real-number model is not built
+yet. The design review's findings and the run that covers each are in `doc/design_review.rst`.
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
-| function_tt, function | `macro.errors`, program 0xA5, verify, read | 0 bits | 0 | every corner | met |
-| read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met |
-| verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met |
-| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 63.6 ns (least 60.4) | ss, 2.7 V, 125 C | met |
-| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 22.57 mA (29.05 cold) | ss, 3.6 V, 125 C | met |
-| program_unselected | `program.iunsel_ua`, 31 other fuses while WWL is up | at most 100 uA | 83.9 uA (49.1 hot), at the WWL and SL edges | ss, 3.6 V, -40 C | met |
-| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met |
-| read_current | `current.iavg_ma` | at most 2.5 mA | 1.83 mA | tt, 3.3 V, 27 C | met |
-| standby | `standby.istby_ua` | at most 2 uA | 0.536 uA | ff, 3.6 V, 125 C | met |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 14.9 uA in the 2 of 6 runs that finish | ff, ss, sf at 3.6 V, -40 and 125 C | open: 4 runs stop in ngspice |
-| powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 (forced off in 0.88 ns) | sf, 3.6 V, -40 C | met |
-| read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met |
-| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 63.6 ns | ss, 2.7 V, 125 C | missed, needs half-clock phases |
+| function_tt, function | `macro.errors`, program 0x21, verify, read | 0 bits | 0 | every corner | met, extracted column |
+| read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
+| verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
+| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 52.64 ns (least 43.85) | ss, 2.7 V, 125 C | met, extracted column |
+| column (`squef_core.toml`) | `column.errors`, the drawn column alone | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column (SIGNOFF PASS, with DRC 0 and LVS match) |
+| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.95 mA (28.82 cold) | ss, 3.6 V, 125 C | met, schematic |
+| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 29.67 uA | ss, 3.6 V, -40 C | met, schematic |
+| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 36.69 uA | ff, 3.6 V, -40 C | met, schematic |
+| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 29.67 uA | ss, 3.6 V, -40 C | met, schematic |
+| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 99 samples | tt, 2.7 V, -40 and 125 C | open: sample 27 at -40 C stopped in ngspice |
+| mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met, schematic |
+| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 38.5 mV | tt, 2.7 V, 125 C | met, schematic |
+| read_current | `current.iavg_ma` | at most 2.5 mA | 0.821 mA | tt, 3.3 V, 27 C | met, extracted column |
+| standby | `standby.istby_ua` | at most 2 uA | 0.536 uA | ff, 3.6 V, 125 C | met, schematic |
+| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.323 uA | ff, 3.6 V, 125 C | met, schematic |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.326 uA in the 4 of 6 runs that finish | ff, ss, sf at 3.6 V, -40 and 125 C | open: ff and ss at -40 C stop in ngspice |
+| powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
+| read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extracted column |
+| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 52.64 ns; 5 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
 | model, logic_bench, logic_reset, flow_* | | | | | not built |
 
-Block benches run by hand with `signoff sim` (schematic, one run each) gave these design figures:
-read threshold 1.35 to 1.70 kOhm and verify threshold 4.99 to 6.10 kOhm over the five corners
-(`sff_read`), SFF offset sigma at most 7.3 mV (`sff_offset`, 20 samples at ff), shifter delay 1.48 ns
-at sf, -40 C, VDDC 1.08 V and VDD 3.6 V (`ls`), and a read path of 70.6 Ohm at ss, 2.7 V, -40 C and
-131 Ohm at 125 C (`fuse_read`).
+The whole-macro runs include the extraction of `squef_core` (614 wiring capacitors) with every other
+block as schematic, so the rows on the read path are marked "extracted column". signoff's table
+calls these rows "met on the schematic", because most of the macro is schematic. The program,
+standby and power-up figures involve no part of the column's read path and are marked schematic,
+although the same runs also carry the extracted column.
 
 The open items, with each unmet figure, are listed in `signoff/pending`, which `make test` prints.
+
+### Block figures
+
+These come from single `signoff sim` runs of the block benches on the schematic, made while
+designing, and from the crossings record.
+
+| figure | value | run |
+|---|---|---|
+| read threshold, `sff_read` | 1.35 to 1.67 kOhm | tt, ss and the four crossings |
+| verify threshold, `sff_read` | 4.98 to 6.20 kOhm | tt, ss and the four crossings |
+| SFF offset sigma, `sff_offset` | 3.5 mV at tt (six seeds), 1.5 to 2 times that at ff | tt, ff |
+| shifter delay, `ls` | 1.42 ns at sf, -40 C, VDDC 1.08 V, VDD 3.6 V; at most 2.16 ns at the crossings | sf, crossings |
+| selected fuse in one column, `prog_loop` | 24.1 to 29.9 mA at 3.6 V | crossings |
+| other fuses of a column with a fuse blown open, `prog_loop` | 29.6 uA (`prog_blown_next_ua`) | ss, -40 C |
+| power-on release, `por_mc` | 0.83 V (125 C) and 0.68 V (-40 C) at tt, at least 38.5 mV above every shifter's take-over level over 50 samples | tt, 2.7 V |
+
+The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
+wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
+`doc/crossings.md`. Two rows miss there: the SL driver's second DC state in a read (its
+operating point finds the pull-down held off) and the VREF read tap 1.25% short of its final value at
+SAEN at ff with wcs passives. Both are listed in `signoff/pending`.
+
+## Layout
+
+![drawn column](doc/squef_core_layout.png)
+
+`layout/squef_core.py` draws `squef_core` with the kit's PCells in KLayout, one device at a time,
+and `make layout` writes `build/gds/squef_core.gds`. The picture is generated from it by
+`layout/plot_core.py` (`make layout-picture`). The four cells sit on the left on the bit-line trunk
+beside the VSSB trunk. The flip-flop and VREF transistors form one row below a Metal3 routing
+channel, the resistor row lies above the channel and the MIM capacitors over it.
+
+| item | value |
+|---|---|
+| area, `squef_core.area_um2` | 18174 um2 (169.0 um by 107.5 um) |
+| drawn BL wiring, from the extraction | 60.4 fF, also used as the BL estimate of the seven schematic columns |
+| DRC (kit's KLayout deck) and LVS (Magic and Netgen) | 0 errors and a match in `signoff/squef_core.toml` |
+
+The eight BL-load units and the twelve VREF-string units are one row of identical rppd units in one
+orientation, interleaved, with a dummy at each end. The BL-load switch and the VREF-string switch are
+drawn alike side by side. The StrongARM input pair is four halves in A B B A order, and the two hold
+capacitors are four halves placed diagonally in a square. The program loop (strip, program NMOS and
+VSSB) is drawn in Metal1 to Metal4 for 20 mA within the current densities of the kit's technology
+LEF, which states no temperature, so the 125 C rating is not confirmed. The cells' area is marked as
+its own substrate tied to VSSB, so that LVS keeps VSS and VSSB apart.
 
 ## Use
 
 You need the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45 with its XSPICE code models and the d_cosim
-Icarus shim (`ivlng`), Icarus Verilog 13 built with libvvp, Yosys, Python 3.11 with pytest, and the
-sign-off command `signoff`. The project's checks are judged by `signoff`: its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-listed in `signoff/pending`.
+Icarus shim (`ivlng`), Icarus Verilog 13 built with libvvp, Yosys, KLayout, Magic and Netgen, Python
+3.11 with pytest, and the sign-off command `signoff`. The project's checks are judged by `signoff`:
+its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make` | builds the co-simulated sequencer and runs the typical program, verify and read sequence (bench `macro` at tt), printing its error count |
-| `make test` | what CI runs: the unit tests, the sequencer's Icarus tests, and `signoff run signoff/squef.toml` over every corner, then `signoff/pending` |
+| `make test` | what CI runs: the layout, the unit tests, the sequencer's Icarus tests, and `signoff run` on every configuration in `signoff/` (`squef.toml` over every corner, `squef_core.toml` for the drawn column), then `signoff/pending` |
+| `make layout` | draws the column into `build/gds/squef_core.gds` |
+| `make layout-picture` | writes `doc/squef_core_layout.png` from the drawn column |
+| `make crossings` | runs the block benches at the crossings, outside CI, and writes `doc/crossings.md` |
 
 `.ci/run` installs the packages and calls `make test`.
 
@@ -86,26 +142,37 @@ listed in `signoff/pending`.
 
 Note that 3.6 V is above the 3.3 V gate-source rating of the kit's HV devices, and every HV device
 in the macro can see the full VDD across its gate while programming. RSTn must be low while VDDC
-ramps. Until VDDC is above about 0.9 V, `squef_por` holds PGMOK low, which forces the WWL, SL and
-header shifters off.
+ramps. Until VDDC is above about 0.9 V, `squef_por` holds PGMOK low, which forces every level
+shifter into its safe state (word lines, SL drivers, header, loads, precharge, SAEN and compare off).
+
+A normal read takes a capture clock and three more, with the loads on for 10 ns either side of SAEN,
+and a verify takes one more develop clock. A verify of a row that PD does not hold first reads that
+row into PD. After every program pulse BUSY stays high for eight clocks (160 ns) while the SL driver
+lets SL down, and commands in that time are ignored.
 
 ## Bench times
 
-Each figure is the mean wall time of one run in the CI run of commit 9942b31 (`bash .ci/run` on a clean clone, 2026-12-23), with eight runs sharing eight cores.
-The whole `signoff run` took 46 minutes there and `.ci/run` 50 minutes, against an aim of 30.
-The `macro`, `verify`, `read` and `current` runs are above the plan's 60 s for a whole-macro run.
+Each figure is the mean wall time of one run in the CI run of commit 65e8002 (`bash .ci/run` on a
+clean clone, 2026-12-23), taken from the run folders' file times, with eight runs sharing eight cores.
+The `squef.toml` sign-off took 2,628 s of simulation plus 297 s for its fault, `squef_core.toml` took about 2 minutes, and the whole `.ci/run`
+took 51 minutes (user time 6.1 hours), against an aim of 30 minutes. The read, verify and macro runs are still well above the
+plan's 60 s for a whole-macro run, so the aim is not met.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| `read` (with the 100 mismatch samples and the 2.5 V stretch) | 140 | 104 |
-| `verify` | 30 | 178 |
-| `macro` | 5 | 332 |
-| `program` | 2 | 98 |
-| `current` | 1 | 120 |
-| `standby` | 1 | 35 |
-| `powerup` | 6 | 23 (stopped runs included) |
+| `read` (with the 100 mismatch samples and the 2.5 V stretch) | 140 | 85 |
+| `verify` | 30 | 139 |
+| `macro` | 5 | 203 |
+| `program` (with the fast-corner and abort rows) | 8 | 145 |
+| `current` | 1 | 108 |
+| `standby` | 1 | 58 |
+| `coreoff` | 1 | 54 |
+| `powerup` (stopped runs included) | 6 | 154 |
+| `sffv` | 100 | 12 |
+| `por_mc` | 100 | 2 |
 | `por` | 1 | 1 |
-| fault `vref_select_swapped` (reruns `macro` at tt) | 1 | 199 |
+| `column` (`squef_core.toml`) | 30 | 26 |
+| fault `vref_select_swapped` (reruns `macro` at tt) | 1 | 297 |
 
 ## Repository
 
@@ -113,11 +180,14 @@ The `macro`, `verify`, `read` and `current` runs are above the plan's 60 s for a
 |---|---|
 | `ip/` | one SPICE subcircuit a file: the leaf blocks and the parents `squef_col`, `squef_core`, `squef_array`, `squef_top` |
 | `rtl/` | the sequencer `squef_seq` and its co-simulation wrapper |
-| `benches/` | whole-macro decks (`macro`, `read`, `verify`, `program`, `current`, `standby`, `powerup`), their shared rig in `benches/include/`, and block benches in `benches/blocks/` |
+| `benches/` | whole-macro decks, their shared rig in `benches/include/`, the drawn column's deck `column.sp`, and block benches in `benches/blocks/` |
+| `layout/` | the drawn column's script and the script of its picture |
 | `scripts/squef_check.py` | reads a whole-macro run's waveforms and prints its errors, access time and fuse currents |
-| `signoff/` | `squef.toml`, the locked `squef.limits.toml`, and `pending` |
-| `tests/` | unit tests of the checks, the sequencer's Icarus tests (`tests/rtl`), and planted faults (`tests/faults`) |
-| `doc/` | the design review table and one note for each design failure met |
+| `scripts/crossings.py` | runs the crossings and writes their record |
+| `signoff/` | `squef.toml` and `squef_core.toml`, the locked `squef.limits.toml` and `squef_core.limits.toml`, and `pending` |
+| `crossings/` | the crossings' configuration, kept outside `signoff/` so that CI does not run it |
+| `tests/` | unit tests of the scripts, the sequencer's Icarus tests (`tests/rtl`), and planted faults (`tests/faults`) |
+| `doc/` | the design review table, the crossings record, the layout picture, and one note for each design failure met |
 
 ## Benches
 
@@ -132,10 +202,18 @@ the macro through the kit's `sg13g2_buf_2` cells on VDDC, and each DOUT and PFb 
 
 | bench | what it checks | figures |
 |---|---|---|
-| `macro` | programs 0xA5 into row 1 (blown fuses go to 9 kOhm, r1c5 only to 3 kOhm), verifies it (PFb must fail on r1c5) and reads it back (0xA5) | `errors` |
-| `read` | reads rows 1, 2 and 1 (0xA5 and 0x5A of 5 kOhm and 100 Ohm) back to back, each bit after its opposite, DOUT sampled just before the next sense | `errors`, `access_ns` (column 0) |
-| `verify` | loads PD by a read of each row (a program command with DIN 0), then verifies a row of 9 kOhm fuses (must pass) and a row with one 3 kOhm fuse (must fail) | `errors` (wrong verdicts) |
-| `program` | programs r3c7, farthest from its SL driver and the VSS tap, with every fuse intact and none blowing | `isel_ma`, `iunsel_ua` |
-| `current` | reads the intact row every 100 ns and averages VDD current over reads 2 to 4 | `iavg_ma` |
+| `macro` | programs bits 0 and 5 of row 1 (0x21; r1c0 blows to 9 kOhm, r1c5 only to 3 kOhm), the first command loading PD by a read of the intact row, then verifies it (PFb must fail on r1c5, the compare starting at a pass) and reads it back | `errors` |
+| `read` | reads rows 1 and 2 (0xA5 and 0x5A of 5 kOhm and 100 Ohm) back to back, every SFF starting opposite to the first read, DOUT sampled just before the next sense | `errors`, `access_ns` (column 0) |
+| `verify` | verifies row 2 (0xA4 of 9 kOhm) with PD empty, which must pass, then row 1 (r1c0 at 3 kOhm) while PD holds row 2, which must fail; each verify first reads its row into PD | `errors` (wrong verdicts) |
+| `program` | programs r3c7, farthest from its SL driver and the VSS tap, with every fuse intact and none blowing; with `abort = 1` RSTn falls in the middle of the pulse | `isel_ma`, `iunsel_ua` |
+| `current` | reads the intact row every 100 ns and averages VDD current over reads 2 and 3 | `iavg_ma` |
 | `standby` | idles after reset with the clock running | `istby_ua` |
-| `powerup` | VDD then VDDC at 1 V/ms, then VDDC then VDD, with RSTn low | `ifuse_max_ua` |
+| `coreoff` | VDD at the corner with VDDC at 0, every shifter latch started set | `ivdd_ua` |
+| `powerup` | VDD then VDDC at 1 V/ms, then VDDC then VDD, with RSTn low and every shifter latch leaning to its unsafe state | `ifuse_max_ua` |
+| `sffv` | one flip-flop with its cell and read path at the verify tap, VREF loaded by seven more; 9 kOhm must read 1 and 3 kOhm 0 | `errors` |
+| `por_mc` | the power-on detector with the shifters it forces, VDDC ramped | `por_margin_v` |
+| `column` (`squef_core.toml`) | the drawn column alone, its ports driven through copies of the shifters' and RWL driver's output stages, SL through a 48 um NMOS, VREF loaded by seven more flip-flops: 5 kOhm and 100 Ohm at the read tap, 9 kOhm and 3 kOhm at the verify tap | `errors` |
+
+The planted faults are `tests/faults/vref_select_swapped.patch`, which crosses the two tap-select
+lines at the array and must fail function_tt, and `tests/faults/read_tap_on_s3.patch`, which lands
+the drawn read-tap wire one string node too high and must fail LVS of the drawn column.

@@ -77,9 +77,5 @@ Rows that are missed stay in this record as they were measured.
 
 ## Failures and misses
 
-- cmp slow_cold: vdd_level=2.7, vddc_level=1.08, pfb1=1.08, pfb2=3.4009e-10, pfb3=1.08, pfb4=3.4011e-10, pfb5=1.08, pfb6=3.4013e-10, start2=1.5205e-06, verdict2=1.5214e-06, start3=1.6205e-06, verdict3=1.6216e-06, start4=1.7205e-06, verdict4=1.7214e-06, start5=1.8205e-06, verdict5=1.8216e-06, start6=1.9205e-06, verdict6=1.9214e-06, idle_pass=-4.3284e-10, idle_pass_core=-6.4814e-12, idle_fail=-8.2152e-10, idle_fail_core=-5.3997e-12, cmp_errors=0, cmp_tpd_ns=1.078, cmp_idle_na=0.82692
-- cmp fast_hot_low: vdd_level=2.7, vddc_level=1.08, pfb1=1.08, pfb2=4.4188e-08, pfb3=1.08, pfb4=4.4188e-08, pfb5=1.08, pfb6=4.4188e-08, start2=1.5205e-06, verdict2=1.5216e-06, start3=1.6205e-06, verdict3=1.6212e-06, start4=1.7205e-06, verdict4=1.7216e-06, start5=1.8205e-06, verdict5=1.8212e-06, start6=1.9205e-06, verdict6=1.9216e-06, idle_pass=-4.1555e-09, idle_pass_core=-8.5674e-11, idle_fail=-4.3605e-09, idle_fail_core=-2.5236e-11, cmp_errors=0, cmp_tpd_ns=1.053, cmp_idle_na=4.3857
-- cmp ss_bcs: vdd_level=2.7, vddc_level=1.08, pfb1=1.08, pfb2=3.4009e-10, pfb3=1.08, pfb4=3.4011e-10, pfb5=1.08, pfb6=3.4013e-10, start2=1.5205e-06, verdict2=1.5214e-06, start3=1.6205e-06, verdict3=1.6216e-06, start4=1.7205e-06, verdict4=1.7214e-06, start5=1.8205e-06, verdict5=1.8216e-06, start6=1.9205e-06, verdict6=1.9214e-06, idle_pass=-4.3284e-10, idle_pass_core=-6.4814e-12, idle_fail=-8.2152e-10, idle_fail_core=-5.3997e-12, cmp_errors=0, cmp_tpd_ns=1.078, cmp_idle_na=0.82692
-- cmp ff_wcs: vdd_level=3.6, vddc_level=1.32, pfb1=1.32, pfb2=7.3718e-08, pfb3=1.32, pfb4=7.3718e-08, pfb5=1.32, pfb6=7.3718e-08, start2=1.5205e-06, verdict2=1.5213e-06, start3=1.6205e-06, verdict3=1.621e-06, start4=1.7205e-06, verdict4=1.7213e-06, start5=1.8205e-06, verdict5=1.821e-06, start6=1.9205e-06, verdict6=1.9213e-06, idle_pass=-5.2459e-09, idle_pass_core=-9.4504e-11, idle_fail=-5.5422e-09, idle_fail_core=-4.7249e-11, cmp_errors=0, cmp_tpd_ns=0.794, cmp_idle_na=5.5894
 - row read_path, missed on the schematic: 55496.2 Ohm (at most 150) at fast_hot_low; 4 values from 31801 to 55496, 4 outside
 - row vref_settle_read, missed on the schematic: 1.24749 % (at most 1) at ff_wcs; 4 values from 0.17618 to 1.2475, 1 outside
