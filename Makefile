@@ -9,8 +9,10 @@ RTL := rtl/squef_seq.sv rtl/squef_seq_cosim.sv
 
 .PHONY: all cosim layout layout-picture test unit rtl-test signoff pending crossings clean
 
+# Main job: program, verify and read one row at the typical corner, then say what happened
 all: cosim layout
-	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/main
+	$(PYTHON) scripts/squef_report.py build/main
 
 cosim: $(COSIM)
 
@@ -39,7 +41,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 rtl-test:
-	$(PYTHON) tests/rtl/run.py
+	yosys -q -s tests/rtl/synth.ys
 
 signoff: cosim layout
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit $$?; done

@@ -154,5 +154,10 @@ end
 if $checked eq 4
   echo "errors = $errors"
 end
+
+* Bit line, VREF, SAEN and DOUT of the four reads, for the datasheet's read plot
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(xdut.bl) v(vref) v(saen) v(dout)
 .endc
 .end

@@ -51,11 +51,11 @@ set num_threads=1
 * Keep the truncation tolerance at 3, because ngspice lowers it to 1 once XSPICE devices are present
 * and so doubles the time points.
 set xtrtol=3
-save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) @b.xdut.xarray.xf_r1c0.bstate[i] @b.xdut.xarray.xf_r1c5.bstate[i]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+wrdata waves.txt v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) @b.xdut.xarray.xf_r1c0.bstate[i] @b.xdut.xarray.xf_r1c5.bstate[i]
 echo expect dout_start 0xFF
 echo expect pfb_start 1
 echo expect dout 0x00

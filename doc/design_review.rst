@@ -73,7 +73,7 @@ README gives the CI run's figures.
      - wrong verify result
      - The first program command to a row loads PD by a normal read of that row, then each command
        ORs DIN into PD.
-     - Icarus test ``tests/rtl/tb_pd_reset.sv`` (row 2 with bits 0 and 1 blown, PGM of bit 5 after a
+     - Icarus test ``tests/logic/tb_pd_reset.sv`` (bench ``logic``) (row 2 with bits 0 and 1 blown, PGM of bit 5 after a
        reset gives PD of 0x23 and a passing verify), run by ``make test``. The ``macro`` and
        ``verify`` benches load PD by a read before each first program command to a row.
    * - 8
@@ -163,7 +163,10 @@ README gives the CI run's figures.
      - risks the CI time
      - Two reads with opposite latch starts, shorter preambles, a two-bit ``macro`` sequence, fewer
        time points (xtrtol 3, a 2 ns step cap).
-     - The README's bench times and CI's total. The 30-minute aim is not met yet.
+     - The README's bench times and CI's total. The 30-minute aim is not met: KLU, trapezoidal
+       steps, xtrtol 7 and looser vntol each cut a read's time by up to 45%, but stopped several
+       reads of a 40-point sweep a few ns after SAEN, so none is used (see the note on faster solver
+       settings).
    * - 20
      - RSTn low during a program pulse cleared every control at once, and the header turned off
        faster than the SL pull-up, so VPGM collapsed through the selected fuse (286 uA in unselected
@@ -194,7 +197,7 @@ README gives the CI run's figures.
        row 2 passed an under-blown bit.
      - false pass of a trim bit
      - A verify of a row that PD does not hold first reads that row into PD.
-     - Icarus test ``tests/rtl/tb_pd_verify.sv``; the ``verify`` bench verifies row 2 with PD empty,
+     - Icarus test ``tests/logic/tb_pd_verify.sv`` (bench ``logic``); the ``verify`` bench verifies row 2 with PD empty,
        then row 1 while PD holds row 2.
    * - 24
      - The SL pull-down waited on SL itself, so a fuse that blew open left SL at VPGM.

@@ -8,7 +8,8 @@ module tb_pd_verify #(
 
   `include "harness.svh"
 
-  int loads;
+  logic [7:0] pattern;
+  int         loads;
 
   // Count the sense passes at the read tap
   always @(posedge SAEN)
@@ -19,7 +20,7 @@ module tb_pd_verify #(
     reset_sequence();
 
     $display("program row 2 bit 0, which blows only to 3 kOhm");
-    macro.marginal[2] = 8'h01;
+    macro.set_programmed(2, 0, R_VERIFY_FAIL_OHM);
     program_bit(2'd2, 3'd0, 1'b1);
     check(PD === 8'h01, $sformatf("PD holds row 2 (PD %h, want 01)", PD));
 
@@ -32,8 +33,8 @@ module tb_pd_verify #(
     read_row(2'd2, 1'b1);
     check(loads == 1, $sformatf("%0d reads at the read tap ahead of the verify, want 1", loads));
     check(PD === 8'h01, $sformatf("PD holds row 2's read (PD %h, want 01)", PD));
-    check(DQ === 8'h00, $sformatf("the marginal fuse reads 0 at the verify tap (DQ %h)", DQ));
-    check(PFB === 1'b0, "PFb fails the marginal fuse");
+    check(DOUT === 8'h00, $sformatf("the 3 kOhm fuse reads 0 at the verify tap (DOUT %h)", DOUT));
+    check(PFB === 1'b0, "PFb fails the 3 kOhm fuse");
 
     $display("verify row 2 again");
     loads = 0;
@@ -41,18 +42,23 @@ module tb_pd_verify #(
     check(loads == 0, $sformatf("%0d reads ahead of a verify of the row in PD, want 0", loads));
     check(PFB === 1'b0, "PFb still fails");
 
-    $display("verify row 1 after reset");
-    macro.fuses[1] = 8'h5a;
-    reset_sequence();
-    loads = 0;
-    read_row(2'd1, 1'b1);
-    check(loads == 1, $sformatf("%0d reads ahead of the first verify, want 1", loads));
-    check(PD === 8'h5a, $sformatf("PD loaded after reset (PD %h, want 5a)", PD));
-    check(PFB === 1'b1, "PFb passes a good row");
+    // Row 0 is the row that PD names after reset, so only the load flag makes it read
+    for (int row = 0; row < 4; row++) begin
+      pattern = 8'h5a ^ 8'(row);
+      $display("verify row %0d after reset", row);
+      store_row(row, pattern, R_VERIFY_PASS_OHM);
+      reset_sequence();
+      loads = 0;
+      read_row(row[1:0], 1'b1);
+      check(loads == 1, $sformatf("%0d reads ahead of the first verify, want 1", loads));
+      check(PD === pattern, $sformatf("PD loaded after reset (PD %h, want %h)", PD, pattern));
+      check(PFB === 1'b1 && DOUT === pattern, $sformatf("PFb passes a good row (DOUT %h)", DOUT));
+    end
 
     $display("plain read leaves PD alone");
+    store_row(2, 8'h01, R_VERIFY_FAIL_OHM);
     read_row(2'd2, 1'b0);
-    check(DQ === 8'h01 && PD === 8'h5a, $sformatf("DQ %h, PD %h", DQ, PD));
+    check(DOUT === 8'h01 && PD === 8'h59, $sformatf("DOUT %h, PD %h", DOUT, PD));
 
     finish();
   end

@@ -96,29 +96,36 @@ module tb_timing #(
 
   initial begin
     $display("Sequencer timing, PGM_CYCLES %0d", PGM_CYCLES);
+    store_row(0, 8'h5a, R_READ_ONE_OHM);
+    store_row(1, 8'ha5, R_READ_ONE_OHM);
     reset_sequence();
 
     $display("read in four clocks");
     read_steps(2'd1, 1'b0);
+    check(DOUT === 8'ha5, $sformatf("row 1 reads a5 (DOUT %h)", DOUT));
 
     $display("verify of a row that PD does not hold reads it first");
-    macro.fuses[3] = 8'h96;
+    store_row(3, 8'h96, R_VERIFY_PASS_OHM);
     command(1'b1, 1'b0, 1'b1, 5'b11000, 1'b0);
     sense_steps("loading read", 4'b1000, 1'b0);
     check(PD === 8'h96, $sformatf("PD loaded from row 3 (PD %h, want 96)", PD));
     sense_steps("verify", 4'b1000, 1'b1);
     expect_read("done", 0, 1, 0, 4'b0000, 0, 0, 0);
-    check(PFB === 1'b1, "PFb passes on the loaded row");
+    check(PFB === 1'b1 && DOUT === 8'h96, $sformatf("PFb passes on the loaded row (DOUT %h)", DOUT));
 
     $display("verify of the row that PD holds in five clocks");
+    macro.set_fuse(3, 2, R_VERIFY_FAIL_OHM);
     read_steps(2'd3, 1'b1);
+    check(PFB === 1'b0 && DOUT === 8'h92, $sformatf("PFb fails with r3c2 at 3 kOhm (DOUT %h)", DOUT));
 
     $display("reads back to back every four clocks");
     command(1'b1, 1'b0, 1'b0, 5'b00000, 1'b0);
     repeat (2) next_edge();
     command(1'b1, 1'b0, 1'b0, 5'b01000, 1'b0);
     check(BL_PCG === 1'b1 && RWLEN === 4'b0010, "second read starts four clocks after the first");
+    check(DOUT === 8'h5a, $sformatf("row 0 reads 5a before the second read (DOUT %h)", DOUT));
     wait_idle(10);
+    check(DOUT === 8'ha5, $sformatf("row 1 reads a5 (DOUT %h)", DOUT));
 
     $display("RD held high starts one read");
     @(posedge CLK);
@@ -145,13 +152,14 @@ module tb_timing #(
     check(active == 0 && PD === held_pd, "nothing starts");
 
     $display("program with a first read of the row");
-    macro.fuses[2] = 8'h41;
+    store_row(2, 8'h41, R_VERIFY_PASS_OHM);
     program_steps(2'd2, 3'd2);
     check(wordline_on == 3, $sformatf("WWL on %0d clocks after capture, after the read", wordline_on));
     check(source_on == wordline_on + 1, $sformatf("SL on %0d clocks after WWL", source_on - wordline_on));
     check(source_off - source_on == PGM_CYCLES, $sformatf("SL on for %0d clocks", source_off - source_on));
     check(wordline_off == source_off + 1, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
     check(PD === 8'h45, $sformatf("PD from the read plus DIN (PD %h, want 45)", PD));
+    check(fuses_above(2, R_INTACT_OHM) === 8'h45, $sformatf("r2c2 blown (row 2 %h)", fuses_above(2, R_INTACT_OHM)));
 
     $display("program a loaded row");
     program_steps(2'd2, 3'd7);
@@ -199,6 +207,12 @@ module tb_timing #(
       if (|WWLEN || BUSY !== 1'b0) active++;
     end
     check(active == 0, "PGM in a read is ignored");
+
+    $display("verify row 2 after the programs");
+    read_row(2'd2, 1'b1);
+    check(DOUT === 8'hd5 && PFB === 1'b1, $sformatf("PFb passes on d5 (DOUT %h)", DOUT));
+    check(fuses_above(2, R_INTACT_OHM) === 8'hd5, $sformatf("only the commanded fuses blown (row 2 %h)",
+                                                         fuses_above(2, R_INTACT_OHM)));
 
     finish();
   end

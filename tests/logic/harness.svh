@@ -1,4 +1,13 @@
-// Sequencer testbench harness
+// Sequencer and read-path model harness
+
+  // Fuse states, as the specification's rows name them
+  localparam real R_INTACT_OHM      = 100.0;
+  localparam real R_READ_ONE_OHM    = 5000.0;
+  localparam real R_VERIFY_PASS_OHM = 9000.0;
+  localparam real R_VERIFY_FAIL_OHM = 3000.0;
+
+  // Stop a run that hangs, by simulated time
+  localparam real TIME_LIMIT_NS = 200_000.0 + 40.0 * PGM_CYCLES * 20.0;
 
   int passed = 0;
   int failed = 0;
@@ -10,17 +19,26 @@
   logic       TM_EN = 1'b0;
   logic [4:0] A     = '0;
   logic       DIN   = 1'b0;
-  logic [7:0] DQ;
+  logic [7:0] DOUT;
   logic       PFB;
 
-  logic [3:0] RWLEN, WWLEN;
-  logic [7:0] SLEN, SLREL, PD;
-  logic       PGMEN, BL_PCG, BL_LOADB, SAEN, VSEL, CMPEN, BUSY;
+  logic [3:0]  RWLEN, WWLEN;
+  logic [7:0]  SLEN, SLREL, PD;
+  logic        PGMEN, BL_PCG, BL_LOADB, SAEN, VSEL, CMPEN, BUSY;
+  logic [38:0] outputs;
 
-  squef_seq #(.PGM_CYCLES(PGM_CYCLES)) dut (.*);
+  // Gather the sequencer outputs
+  // Icarus 13 finds a concatenation of nets unknown even when every bit is known, so $isunknown is
+  // given this vector instead.
+  assign outputs = {BUSY, PD, CMPEN, VSEL, SAEN, BL_LOADB, BL_PCG, PGMEN, SLREL, SLEN, WWLEN, RWLEN};
 
-  squef_macro_stub macro (
-    .RWLEN, .WWLEN, .SLEN, .PGMEN, .BL_LOADB, .SAEN, .VSEL, .CMPEN, .PD, .DQ, .PFB
+  squef_seq #(.PGM_CYCLES(PGM_CYCLES)) dut (
+    .CLK, .RSTn, .RD, .PGM, .TM_EN, .A, .DIN, .DQ(DOUT),
+    .RWLEN, .WWLEN, .SLEN, .SLREL, .PGMEN, .BL_PCG, .BL_LOADB, .SAEN, .VSEL, .CMPEN, .PD, .BUSY
+  );
+
+  squef_read macro (
+    .RWLEN, .WWLEN, .SLEN, .SLREL, .PGMEN, .BL_PCG, .BL_LOADB, .SAEN, .VSEL, .CMPEN, .PD, .DOUT, .PFB
   );
 
   always #10 CLK = !CLK;
@@ -36,12 +54,32 @@
   endtask
 
   // Print the totals and stop
+  // The run ends normally whatever the count, because the bench reads failures from the totals line
+  // and takes a fatal stop for a crash.
   task automatic finish();
     $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $fatal(1, "%0d checks failed", failed);
     $finish(0);
   endtask
+
+  initial begin
+    #(TIME_LIMIT_NS);
+    check(0, "testbench ends within its time limit");
+    finish();
+  end
+
+  // Store a row's fuses, blown bits at one resistance
+  task automatic store_row(input int row, input logic [7:0] pattern, input real blown_ohm);
+    for (int column = 0; column < 8; column++)
+      macro.set_fuse(row, column, pattern[column] ? blown_ohm : R_INTACT_OHM);
+  endtask
+
+  // Bits of a row whose fuse is above a resistance
+  function automatic logic [7:0] fuses_above(input int row, input real ohms);
+    logic [7:0] bits;
+    for (int column = 0; column < 8; column++)
+      bits[column] = macro.fuse_ohm[row][column] > ohms;
+    return bits;
+  endfunction
 
   // Hold reset for three clocks and let the release pass the synchroniser
   task automatic reset_sequence();
@@ -109,6 +147,8 @@
   always @(CLK) begin
     #1;
     if (RSTn === 1'b1 && dut.reset_n === 1'b1) begin
+      if ($isunknown(outputs))
+        check(0, $sformatf("every sequencer output known out of reset (%b)", outputs));
       if ($countones(RWLEN) > 1 || $countones(WWLEN) > 1 || |RWLEN && |WWLEN)
         check(0, $sformatf("one word line at a time (RWLEN %b WWLEN %b)", RWLEN, WWLEN));
       if (|WWLEN && ($countones(SLREL) != 7 || |(SLREL & SLEN)))
@@ -132,3 +172,21 @@
     if (RSTn === 1'b1 && BL_LOADB !== 1'b0)
       check(0, "SAEN rises with the loads on");
   end
+
+  // Fail on a macro output that turns unknown
+  // DOUT and PFb power up unknown in the macro's latches, so each is watched from its first known
+  // value on.
+  bit dout_known = 0;
+  bit pfb_known  = 0;
+
+  always @(DOUT)
+    if (!$isunknown(DOUT))
+      dout_known = 1;
+    else if (dout_known)
+      check(0, $sformatf("DOUT stays known (DOUT %b)", DOUT));
+
+  always @(PFB)
+    if (!$isunknown(PFB))
+      pfb_known = 1;
+    else if (pfb_known)
+      check(0, "PFb stays known");

@@ -34,8 +34,8 @@ Every figure below comes from the CI run of commit 65e8002 (`bash .ci/run` on a 
 2026-12-23). The whole-macro benches simulate every analog block as transistors, with estimated wire
 loads and the sequencer co-simulated in Icarus. Column 0 (`squef_core`: four cells, their sense
 flip-flop and the VREF generator) is drawn, and every whole-macro run simulates its extraction
-(capacitance only) with the other seven columns as schematic. The real-number model is not built
-yet. The design review's findings and the run that covers each are in `doc/design_review.rst`.
+(capacitance only) with the other seven columns as schematic. The datasheet is
+`doc/datasheet.md`. The design review's findings and the run that covers each are in `doc/design_review.rst`.
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
@@ -58,7 +58,13 @@ yet. The design review's findings and the run that covers each are in `doc/desig
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extracted column |
 | access_50ns (stretch) | `read.access_ns` | at most 50 ns | 52.64 ns; 5 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
-| model, logic_bench, logic_reset, flow_* | | | | | not built |
+| model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 1.338% | ss | met, schematic (\*) |
+| model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.330 and 5.005 kOhm | sf | met, schematic (\*) |
+| logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met (\*) |
+| flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.741 ns, 0.104 ns | slow and fast Liberty, 5% derate | met (\*) |
+
+(\*) These rows are new since that CI run. Their figures come from one `signoff sim signoff/squef.toml
+logic flow model --samples 0` run on the committed sources, before CI ran them.
 
 The whole-macro runs include the extraction of `squef_core` (614 wiring capacitors) with every other
 block as schematic, so the rows on the read path are marked "extracted column". signoff's table
@@ -123,8 +129,8 @@ that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the co-simulated sequencer and runs the typical program, verify and read sequence (bench `macro` at tt), printing its error count |
-| `make test` | what CI runs: the layout, the unit tests, the sequencer's Icarus tests, and `signoff run` on every configuration in `signoff/` (`squef.toml` over every corner, `squef_core.toml` for the drawn column), then `signoff/pending` |
+| `make` | builds the co-simulated sequencer, runs the typical program, verify and read sequence (bench `macro` at tt, about 4 minutes) and prints what it did: the row and word programmed, each programmed fuse's current, PFb's verdict, the word read back, the corner and where the waveforms lie |
+| `make test` | what CI runs: the layout, the unit tests, the sequencer's synthesis check, and `signoff run` on every configuration in `signoff/` (`squef.toml` over every corner, `squef_core.toml` for the drawn column), then `signoff/pending` |
 | `make layout` | draws the column into `build/gds/squef_core.gds` |
 | `make layout-picture` | writes `doc/squef_core_layout.png` from the drawn column |
 | `make crossings` | runs the block benches at the crossings, outside CI, and writes `doc/crossings.md` |
@@ -173,6 +179,9 @@ plan's 60 s for a whole-macro run, so the aim is not met.
 | `por` | 1 | 1 |
 | `column` (`squef_core.toml`) | 30 | 26 |
 | fault `vref_select_swapped` (reruns `macro` at tt) | 1 | 297 |
+| `model` (new, from one `signoff sim` run, three corners at a time) | 5 | 109 to 126 |
+| `logic` (new) | 1 | 2 |
+| `flow` (new, three threads) | 1 | about 190 |
 
 ## Repository
 
@@ -180,13 +189,18 @@ plan's 60 s for a whole-macro run, so the aim is not met.
 |---|---|
 | `ip/` | one SPICE subcircuit a file: the leaf blocks and the parents `squef_col`, `squef_core`, `squef_array`, `squef_top` |
 | `rtl/` | the sequencer `squef_seq` and its co-simulation wrapper |
+| `model/` | `squef_read`, the real-number model of the read path in SystemVerilog |
+| `flow/` | the sequencer through the kit's stock OpenROAD flow: `run.sh`, its configuration and SDC |
 | `benches/` | whole-macro decks, their shared rig in `benches/include/`, the drawn column's deck `column.sp`, and block benches in `benches/blocks/` |
 | `layout/` | the drawn column's script and the script of its picture |
 | `scripts/squef_check.py` | reads a whole-macro run's waveforms and prints its errors, access time and fuse currents |
 | `scripts/crossings.py` | runs the crossings and writes their record |
+| `scripts/model_bench.py`, `logic_bench.py`, `flow_bench.py` | the command benches `model`, `logic` and `flow` |
+| `scripts/squef_report.py` | the main job's summary |
+| `scripts/datasheet.py` | fills the datasheet's tables from a sign-off run's values and draws its plots |
 | `signoff/` | `squef.toml` and `squef_core.toml`, the locked `squef.limits.toml` and `squef_core.limits.toml`, and `pending` |
 | `crossings/` | the crossings' configuration, kept outside `signoff/` so that CI does not run it |
-| `tests/` | unit tests of the scripts, the sequencer's Icarus tests (`tests/rtl`), and planted faults (`tests/faults`) |
+| `tests/` | unit tests of the scripts, the sequencer's testbenches around the model (`tests/logic`), the model's threshold harness (`tests/model`), the synthesis check (`tests/rtl`), and planted faults (`tests/faults`) |
 | `doc/` | the design review table, the crossings record, the layout picture, and one note for each design failure met |
 
 ## Benches
@@ -212,8 +226,16 @@ the macro through the kit's `sg13g2_buf_2` cells on VDDC, and each DOUT and PFb 
 | `powerup` | VDD then VDDC at 1 V/ms, then VDDC then VDD, with RSTn low and every shifter latch leaning to its unsafe state | `ifuse_max_ua` |
 | `sffv` | one flip-flop with its cell and read path at the verify tap, VREF loaded by seven more; 9 kOhm must read 1 and 3 kOhm 0 | `errors` |
 | `por_mc` | the power-on detector with the shifters it forces, VDDC ramped | `por_margin_v` |
+| `model` (command) | block runs at the corner give the model's load and path resistances, tap ratios, offset and SAEN-to-DOUT delay; eight columns on one VREF, three rounds of eight fuse values, give the transistors' read and verify thresholds; the model in Icarus gives its own | `rth_err_pct`, `rth_read_kohm`, `rth_verify_kohm` |
+| `logic` (command, no corners) | the sequencer around the model in Icarus: read, verify, program with PD loaded after reset, RD and PGM together, commands during BUSY, reset in every state, and the reset test | `failures`, `reset_unknown` |
+| `flow` (command, no corners) | `flow/run.sh` takes the sequencer through the stock ORFS flow at 50 MHz; OpenSTA times the routed block at the kit's slow and fast Liberty with a 5% derate | `route_violations`, `setup_slack_ns`, `hold_slack_ns` |
 | `column` (`squef_core.toml`) | the drawn column alone, its ports driven through copies of the shifters' and RWL driver's output stages, SL through a 48 um NMOS, VREF loaded by seven more flip-flops: 5 kOhm and 100 Ohm at the read tap, 9 kOhm and 3 kOhm at the verify tap | `errors` |
 
-The planted faults are `tests/faults/vref_select_swapped.patch`, which crosses the two tap-select
-lines at the array and must fail function_tt, and `tests/faults/read_tap_on_s3.patch`, which lands
-the drawn read-tap wire one string node too high and must fail LVS of the drawn column.
+The planted faults are patches under `tests/faults/`, each applied by signoff to a copy:
+
+| patch | slip | must fail |
+|---|---|---|
+| `vref_select_swapped.patch` | the two tap-select lines crossed at the array | function_tt |
+| `read_tap_on_s3.patch` | the drawn read-tap wire one string node too high | LVS of the drawn column |
+| `verify_tap_on_s4.patch` | the verify-tap gates on S4 instead of S5 in `squef_vref` | model_verify |
+| `pd_load_skips_row_0.patch` | PD's load decided by the row address alone, so row 0 is never read into PD after reset | logic_bench |

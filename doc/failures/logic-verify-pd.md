@@ -16,7 +16,7 @@ is unchanged.
 
 ## Check
 
-tests/rtl/tb_pd_verify.sv runs the failing case in Icarus against a stand-in macro whose marginal
+tests/logic/tb_pd_verify.sv, in the `logic` bench, runs the failing case in Icarus against the read-path model, whose marginal
 fuses read 1 at the read tap and 0 at the verify tap, and checks that a verify after reset loads
 PD. The `verify` bench verifies row 2 (0xA4 of 9 kOhm fuses) with PD empty and then row 1, whose
 verify-tap result equals row 2's data but whose r1c0 is at 3 kOhm, so the verify fails only if PD

@@ -1,0 +1,141 @@
+# SQUEF datasheet
+
+SQUEF is a 32-bit eFuse one-time-programmable memory for IHP SG13G2. It holds 4 words of 8 bits, the
+trim bits of a radio's bias and reference circuits. Each bit is an rsil fuse strip that reads about
+100 Ohm intact and is blown to several kOhm by a program current of about 25 mA from a 3.6 V supply.
+A read compares every bit line of the selected row with one shared reference, and a program-verify
+read compares it with a stricter reference, so a fuse that is blown only part of the way fails the
+verify before it can read wrong later. A sequencer in the 1.2 V core domain times every operation
+from the core clock, so you drive the macro with single-clock commands.
+
+## Block diagram
+
+```
+ VDDC domain                    |  VDD domain
+ CLK RSTn RD PGM TM_EN A DIN    |
+        |                       |               RWL[3:0] WWL[3:0]
+  +-----------+  RWLEN WWLEN   LS  +----------+---------------+
+  | sequencer |---------------|-->| row drv  |               v
+  | PD latch  |  SLEN SLREL   LS  +----------+  SL[7:0]  +------------------+
+  |           |---------------|-->| SL drv   |---------->| 4 x 8 fuse cells |
+  |           |  BL_PCG BL_LOADB SAEN VSEL   +-----------+                  |
+  |           |---------------|-->-------------------+   +--------+---------+
+  |           |  PD CMPEN     LS  +---------+        |            | BL[7:0]
+  +-----------+---------------|-->| compare |        v            v
+        ^  DOUT[7:0] PFb        | |         |<-Q--+-------------------+   +------+
+        +-----------------------|-|         |     | 8 sense flip-flops |<--| VREF |
+                                | +---------+     +-------------------+   +------+
+```
+
+LS marks the level shifters from the core domain to VDD. The power-on detector holds every shifter
+in its safe state until VDDC is up.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD | supply | | fuse and analog supply, 2.7 V to 3.6 V, 3.6 V while programming |
+| VDDC | supply | | core supply, 1.08 V to 1.32 V |
+| VSS | supply | | ground |
+| CLK | in | VDDC | core clock, 50 MHz |
+| RSTn | in | VDDC | reset, active low, released synchronously |
+| RD | in | VDDC | read command, taken on the first rising CLK edge that sees it high |
+| PGM | in | VDDC | program command, as RD |
+| TM_EN | in | VDDC | with RD, a program-verify read |
+| A[4:0] | in | VDDC | A[4:3] selects the row, A[2:0] the bit to program |
+| DIN | in | VDDC | with PGM, 1 programs the addressed bit |
+| DOUT[7:0] | out | VDDC | the word read |
+| PFb | out | VDDC | verify result, 1 passes |
+| BUSY | out | VDDC | high while an operation runs; commands are ignored |
+
+## Operating conditions
+
+| quantity | min | max |
+|---|---|---|
+| VDD, read and verify | 2.7 V | 3.6 V |
+| VDD, programming | 3.6 V | 3.6 V |
+| VDDC | 1.08 V | 1.32 V |
+| temperature | -40 C | 125 C |
+| CLK | | 50 MHz |
+
+Note that 3.6 V is above the 3.3 V gate rating of the kit's thick-oxide devices, and the macro's
+devices see the full VDD across their gates while programming. Keep the time at 3.6 V to the
+programming itself. Hold RSTn low while VDDC ramps.
+
+## Operation
+
+Commands are sampled on the rising edge of CLK, and each must be high for one clock and low again
+before the next. A command that arrives while BUSY is high is lost.
+
+### Read
+
+A read takes four clocks. The sequencer precharges the bit lines and VREF for one clock, turns the
+bit-line loads and the VREF string on for the second half of that clock, and raises SAEN at the start
+of the next. The loads turn off half a clock after SAEN, the word line half a clock after them. DOUT
+holds the previous word until SAEN, changes within a few ns after it, and is valid from the access
+time below until the next read. BUSY falls one clock after SAEN falls, when DOUT is long valid.
+
+### Program and verify
+
+PGM with DIN = 1 programs one bit. The sequencer first loads its program-data register PD by a read
+of the addressed row, unless PD already holds that row. It then raises the row's program word line,
+the column's SL driver and the program header for the pulse (1000 clocks, 20 us), releases them in
+order, and holds BUSY for eight more clocks while SL discharges.
+
+RD with TM_EN = 1 verifies the row at the stricter tap and compares the eight bits with PD. A
+verify develops one clock longer than a read. PFb is driven during the clock after SAEN and is valid
+when BUSY falls. Sample it there: at the start of a failing verify PFb can read as a pass for about
+a nanosecond. A verify of a row that PD does not hold first reads that row into PD, so the compare
+never judges one row against another row's data.
+
+## Electrical characteristics
+
+The figures below are the sign-off run's own. Each table names the run that made it and whether the
+circuit was the schematic or carried the drawn column's extraction. In every whole-macro run, column 0
+is the extraction of the drawn column (capacitance only) and the other seven columns are schematic.
+
+### Access time
+
+<!-- begin generated: access -->
+<!-- end generated -->
+
+### Supply current
+
+`read_current` is the average VDD current while one row is read every 100 ns, `standby` the VDD
+current idle with the clock running, and `core_off` the VDD current with VDDC at 0 V.
+
+<!-- begin generated: supply -->
+<!-- end generated -->
+
+### Programming
+
+`program_selected` is the current in the programmed fuse, the other rows the largest current in any
+other fuse during the pulse (with RSTn falling in the middle of it for `program_abort`).
+
+<!-- begin generated: program -->
+<!-- end generated -->
+
+### Mismatch
+
+Fixed-seed samples at typical process and 2.7 V, at -40 C and 125 C: `mismatch` counts wrong reads
+of 5 kOhm and 100 Ohm, `mismatch_verify` wrong verify decisions of one flip-flop on 9 kOhm and 3 kOhm,
+and `por_mismatch` is the power-on detector's margin above the level shifters' working level.
+
+<!-- begin generated: mismatch -->
+<!-- end generated -->
+
+### Thresholds
+
+The read and verify threshold resistances, where the decision flips, set the programmed value that
+reads back as 1. The real-number model's threshold is compared with the transistors' at each corner.
+
+<!-- begin generated: model -->
+<!-- end generated -->
+
+## Plots
+
+![bit line and VREF](datasheet_read.png)
+
+![program pulse](datasheet_program.png)
+
+![drawn column](squef_core_layout.png)

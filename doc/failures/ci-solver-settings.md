@@ -1,0 +1,36 @@
+# Faster solver settings stop whole-macro reads
+
+## Aim
+
+CI took 51 minutes in the run of commit 65e8002 against an aim of 30, and the read bench alone used
+about half of it (140 runs at 85 s). A read at tt, 125 C and 3.3 V was profiled on its own: 105 s of
+analysis, of which about 17 s went to the operating point (567 Newton iterations of dynamic gmin
+stepping), 68 s to loading the devices (1552 PSP transistors, 13.6 ms an iteration) and 16 s to
+factoring and solving the 11,818 equations. It took 1057 accepted and 300 rejected time points.
+
+## Attempts
+
+Each setting was first compared with the present one on that read (errors equal, access time within
+1%), then run on every point of the read row and the 2.5 V stretch row (40 runs).
+
+| attempt | setting | one read | sweep of 40 reads |
+|---|---|---|---|
+| 1 | KLU, no plain Newton start, trapezoidal steps, xtrtol 7, d_cosim delay 1 ns | 636 accepted points, about 45% less time, access within 0.2% | 8 runs stop with 'timestep too small' 1 to 4 ns after SAEN |
+| 2 | as 1 with vntol 10 uV and abstol 10 pA, d_cosim delay back at 200 ps | as 1 | 12 runs stop the same way |
+| 3 | KLU with trapezoidal steps and xtrtol 3, on the eight points that stopped in attempt 1 | about 25% less time | 2 of the 8 stop |
+
+Single runs of the stopped point at ss, -40 C and 3.6 V passed or stopped with no pattern: KLU with
+Gear at xtrtol 3 or 7 passed, Sparse with trapezoidal steps at 7 passed, KLU with trapezoidal steps
+at 7 stopped, and the same with vntol 10 uV and abstol 10 pA, or with reltol 3e-4, passed. A larger
+itl4 did not help. The stops name no node, or a node resting at 0 V (RWLEN0, DQ0), which suggests a
+Newton step that fails once on the fast edges of the flip-flops' regeneration and then cannot recover
+as the step shrinks.
+
+## State
+
+Every faster setting turned up new stops, while the present one (Gear, xtrtol 3, Sparse) stopped in
+one of the 140 read runs of the last CI run (mismatch sample 27). The benches keep it, so CI stays at about 51 minutes,
+above the 30-minute aim. The levers that remain are a read bench that forces its own time points
+across each sense edge (breakpoints every 10 ps for 5 ns let the stopped mismatch sample finish, at
+three times the run time, so they would need to be far sparser) and fewer transistors in a whole-macro
+run.
