@@ -10,6 +10,8 @@ import sys
 from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+# The corners' own temperatures, for rows that run at them
+CORNER_TEMPS = {"tt": 27, "ss": -40, "ff": 125, "sf": 125, "fs": -40}
 BEGIN = re.compile(r"^<!-- begin generated: (\w+) -->$")
 END = "<!-- end generated -->"
 WHERE = re.compile(r"^(\w+)((?: \w+=[-\w.]+)*)(?: sample (\d+))?$")
@@ -102,7 +104,8 @@ def samples_table(values, rows):
     for row in rows:
         chosen = [one for one in of_row(values, row) if one["sample"] is not None]
         if not chosen:
-            raise DatasheetError(f"no samples of the row {row}")
+            lines.append(f"| {row} | no values in this run, see the open items | | | | |")
+            continue
         measured = [one["value"] for one in chosen if one["value"] is not None]
         lines.append(f"| {row} | {len(chosen)} | {len(chosen) - len(measured)} "
                      f"| {number(min(measured), 4) if measured else 'none'} "
@@ -172,6 +175,14 @@ def plots(column_run, program_run, model_values, folder):
     import matplotlib.pyplot as plt
 
     made = []
+    if column_run:
+        made.append(read_plot(column_run, folder, plt))
+    made.append(program_plot(program_run, folder, plt))
+    made += threshold_plot(model_values, folder, plt)
+    return made
+
+
+def read_plot(column_run, folder, plt):
     read = waves(Path(column_run) / "waves.txt")
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     time = [moment * 1e9 for moment in read["time"]]
@@ -183,8 +194,10 @@ def plots(column_run, program_run, model_values, folder):
     axis.set_title("Drawn column: reads of 5 kOhm, 100 Ohm (read tap), 9 kOhm, 3 kOhm (verify tap)", fontsize=8)
     axis.legend(fontsize=7)
     figure.tight_layout()
-    made.append(save(figure, Path(folder) / "datasheet_read.png", plt))
+    return save(figure, Path(folder) / "datasheet_read.png", plt)
 
+
+def program_plot(program_run, folder, plt):
     program = waves(Path(program_run) / "waves.txt")
     currents = {name: values for name, values in program.items() if re.search(r"xf_r\dc\d", name)}
     if len(currents) != 32:
@@ -206,14 +219,17 @@ def plots(column_run, program_run, model_values, folder):
     figure.legend(fontsize=7, loc="upper right")
     first.set_title("Program pulse at ss, 3.6 V", fontsize=8)
     figure.tight_layout()
-    made.append(save(figure, Path(folder) / "datasheet_program.png", plt))
+    return save(figure, Path(folder) / "datasheet_program.png", plt)
 
+
+def threshold_plot(model_values, folder, plt):
+    made = []
     chosen = [one for one in model_values if one["row"] in ("model_read", "model_verify")]
     if chosen:
         figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
         for row, marker in (("model_read", "o"), ("model_verify", "s")):
             for one in of_row(chosen, row):
-                temp = float(one["conditions"].get("temp", "nan"))
+                temp = float(one["conditions"].get("temp", CORNER_TEMPS.get(one["corner"], "nan")))
                 axis.plot([temp], [one["value"]], marker=marker, linestyle="none")
                 axis.annotate(one["corner"], (temp, one["value"]), fontsize=7)
         axis.set_xlabel("temperature (C)")
@@ -246,9 +262,9 @@ def main(arguments=None):
         if not sheet.is_file():
             raise DatasheetError(f"{sheet}: no datasheet")
         text = fill(sheet.read_text(), tables(values, f"the values of {options.run}"))
-        if options.column_run or options.program_run:
-            if not (options.column_run and options.program_run):
-                raise DatasheetError("the plots need both --column-run and --program-run")
+        if options.column_run and not options.program_run:
+            raise DatasheetError("the plots need --program-run")
+        if options.program_run:
             for path in plots(options.column_run, options.program_run, values, sheet.parent):
                 print(f"wrote {path}")
         partial = sheet.with_suffix(".tmp")

@@ -63,8 +63,9 @@ flip-flop and the VREF generator) is drawn, and every whole-macro run simulates 
 | logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met (\*) |
 | flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.741 ns, 0.104 ns | slow and fast Liberty, 5% derate | met (\*) |
 
-(\*) These rows are new since that CI run. Their figures come from one `signoff sim signoff/squef.toml
-logic flow model --samples 0` run on the committed sources, before CI ran them.
+(\*) These rows are new since that CI run. Their figures come from the local `.ci/run` of commit 5096922
+on a clean clone (2026-12-23), whose spec check ended OPEN with the same figures as the other rows
+above; the datasheet's tables are generated from that run's values.
 
 The whole-macro runs include the extraction of `squef_core` (614 wiring capacitors) with every other
 block as schematic, so the rows on the read path are marked "extracted column". signoff's table
