@@ -190,6 +190,12 @@ reads back as 1. The real-number model's threshold is compared with the transist
 
 ## Plots
 
+The plots are drawn by scripts/datasheet.py from the same run: the read plot from the column bench at
+tt, 3.3 V and 125 C on the extracted column, the program plot from the program bench at ss, 3.6 V and
+125 C, and the thresholds from the model bench.
+
+![bit line and VREF](datasheet_read.png)
+
 ![program pulse](datasheet_program.png)
 
 ![thresholds](datasheet_thresholds.png)
