@@ -165,6 +165,10 @@ The `squef.toml` sign-off took 2,628 s of simulation plus 297 s for its fault, `
 took 51 minutes (user time 6.1 hours), against an aim of 30 minutes. The read, verify and macro runs are still well above the
 plan's 60 s for a whole-macro run, so the aim is not met.
 
+The local `.ci/run` of commit 5096922, with the model, logic and flow benches and four planted faults,
+ended green here in 103 minutes. Its spec check took 5561 s and its faults 412 s, and reads took about
+170 s each on this machine, twice the time above, so the times below are the earlier run's.
+
 | bench | runs | seconds a run |
 |---|---|---|
 | `read` (with the 100 mismatch samples and the 2.5 V stretch) | 140 | 85 |
