@@ -9,6 +9,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import squef_check  # noqa: E402
+
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 # The corners' own temperatures, for rows that run at them
 CORNER_TEMPS = {"tt": 27, "ss": -40, "ff": 125, "sf": 125, "fs": -40}
@@ -154,18 +157,11 @@ def fill(text, blocks):
 
 
 def waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no waveform file")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name).lower() for name in rows[0]]
-    data = {name: [] for name in names}
-    for words in rows[1:]:
-        if len(words) != len(names):
-            raise DatasheetError(f"{path}: a line of {len(words)} values for {len(names)} columns")
-        for name, word in zip(names, words):
-            data[name].append(float(word))
-    return data
+    """A run's waveforms, read as the whole-macro checks read them."""
+    try:
+        return squef_check.read_waves(path)
+    except squef_check.BenchError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def plots(column_run, program_run, model_values, folder):
