@@ -31,7 +31,8 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 ## Results
 
 Every figure below comes from the CI run of commit 65e8002 (`bash .ci/run` on a clean clone,
-2026-12-23). The whole-macro benches simulate every analog block as transistors, with estimated wire
+2026-12-23), except the rows marked (\*); the local `.ci/run` of commit 5096922 gave the same figures
+for every row that both ran. The whole-macro benches simulate every analog block as transistors, with estimated wire
 loads and the sequencer co-simulated in Icarus. Column 0 (`squef_core`: four cells, their sense
 flip-flop and the VREF generator) is drawn, and every whole-macro run simulates its extraction
 (capacitance only) with the other seven columns as schematic. The datasheet is
@@ -58,7 +59,7 @@ flip-flop and the VREF generator) is drawn, and every whole-macro run simulates 
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extracted column |
 | access_50ns (stretch) | `read.access_ns` | at most 50 ns | 52.64 ns; 5 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
-| model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 1.338% | ss | met, schematic (\*) |
+| model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 1.338% | ss | met, model against the schematic's transistors (\*) |
 | model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.330 and 5.005 kOhm | sf | met, schematic (\*) |
 | logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met (\*) |
 | flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.741 ns, 0.104 ns | slow and fast Liberty, 5% derate | met (\*) |
