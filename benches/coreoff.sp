@@ -8,6 +8,7 @@ SQUEF core supply off
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
+.include include/dq_seen.inc
 .include include/inputs.inc
 
 * Shifter latches, every one set at the start: WWL, SL, header and RWL on, loads and VREF string

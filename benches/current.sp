@@ -9,6 +9,7 @@ SQUEF read current bench
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
+.include include/dq_seen.inc
 .include include/latch_start.inc
 .include include/inputs.inc
 

@@ -8,6 +8,7 @@ SQUEF standby bench
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
+.include include/dq_seen.inc
 .include include/latch_start.inc
 .include include/inputs.inc
 

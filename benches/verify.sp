@@ -10,6 +10,7 @@ SQUEF program-verify bench
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
+.include include/dq_seen.inc
 .include include/inputs.inc
 
 * Latch starts. Every SFF starts opposite to the first read (0xA4), and the compare starts at a

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone,
 by working concrete cases through it by hand. A second reading of the plan added the power-up case
-(row 14), the review of the first cut added rows 15 to 24, and drawing the column added row 25. Each finding is listed with its failing case, its severity, the fix that the
+(row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, and the crossings added row 26. Each finding is listed with its failing case, its severity, the fix that the
 design carries, and the test or run that covers it in this repository. A run named as ``bench`` at a
 corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them. Figures given as
 "in the runs made while designing" come from single ``signoff sim`` runs on the schematic; the
@@ -204,10 +204,13 @@ README gives the CI run's figures.
      - risks program_unselected beyond the 9 kOhm states
      - A weak bleed that waits only on the pull-up gate takes SL down, and the main pull-down turns
        on once SL has stayed low for about 20 ns. The sequencer holds off the next command for eight
-       clocks after a pulse, because a read that starts while SL is still up keeps the pull-down off
-       (see the SL driver's second-state failure note).
+       clocks after a pulse, and the loads' gate holds the pull-down on during every read, so the
+       sense acts only after a pulse and a read has no second DC state with the pull-down off (see
+       the SL driver's second-state failure note).
      - Block bench ``prog_loop``: a 1 MOhm blown state, then a program of another row, 29.6 uA in the
-       other row's intact fuse and SL at 0.5 mV after the blow. ``macro`` bench at sf.
+       other row's intact fuse and SL at 0.5 mV after the blow. ``macro`` bench at sf. Block bench
+       ``fuse_read`` at the crossings of ``make crossings`` (doc/crossings.md): read path at most
+       115 ohm against 150 ohm.
    * - 25
      - In the drawn column the VSS and VSSB substrate ties met in one substrate net, and LVS found
        the two ports shorted.
@@ -215,3 +218,11 @@ README gives the CI run's figures.
      - The cells' area is marked as its own substrate, tied to VSSB. In silicon the two grounds
        still meet there, beside the array's ground rail, as the schematic assumes.
      - lvs of ``signoff/squef_core.toml``.
+   * - 26
+     - At ff with wcs resistors and capacitors, 3.6 V, 125 C, the VREF read tap was 1.25% short of its
+       level when SAEN rose, against the 1% budget (crossings run).
+     - risks read
+     - The VREF decoupling capacitor, sized before the hold capacitors took the kickback off VREF,
+       is 0.30 pF instead of 0.39 pF (see the read-tap settling failure note).
+     - Block bench ``vref_settle`` at the crossings of ``make crossings`` (doc/crossings.md);
+       ``read`` and ``access`` rows on the extracted column.

@@ -96,14 +96,14 @@ XMR7E REL7 RELB7 VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=
 XMR7F REL7 RELB7 VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of the PMOS
 
 * SL drivers
-xsl0 SLEN0 SLENB0 REL0 RELB0 SLD0 VPGM VDD VSS squef_sldrv
-xsl1 SLEN1 SLENB1 REL1 RELB1 SLD1 VPGM VDD VSS squef_sldrv
-xsl2 SLEN2 SLENB2 REL2 RELB2 SLD2 VPGM VDD VSS squef_sldrv
-xsl3 SLEN3 SLENB3 REL3 RELB3 SLD3 VPGM VDD VSS squef_sldrv
-xsl4 SLEN4 SLENB4 REL4 RELB4 SLD4 VPGM VDD VSS squef_sldrv
-xsl5 SLEN5 SLENB5 REL5 RELB5 SLD5 VPGM VDD VSS squef_sldrv
-xsl6 SLEN6 SLENB6 REL6 RELB6 SLD6 VPGM VDD VSS squef_sldrv
-xsl7 SLEN7 SLENB7 REL7 RELB7 SLD7 VPGM VDD VSS squef_sldrv
+xsl0 SLEN0 SLENB0 REL0 RELB0 LOADB SLD0 VPGM VDD VSS squef_sldrv
+xsl1 SLEN1 SLENB1 REL1 RELB1 LOADB SLD1 VPGM VDD VSS squef_sldrv
+xsl2 SLEN2 SLENB2 REL2 RELB2 LOADB SLD2 VPGM VDD VSS squef_sldrv
+xsl3 SLEN3 SLENB3 REL3 RELB3 LOADB SLD3 VPGM VDD VSS squef_sldrv
+xsl4 SLEN4 SLENB4 REL4 RELB4 LOADB SLD4 VPGM VDD VSS squef_sldrv
+xsl5 SLEN5 SLENB5 REL5 RELB5 LOADB SLD5 VPGM VDD VSS squef_sldrv
+xsl6 SLEN6 SLENB6 REL6 RELB6 LOADB SLD6 VPGM VDD VSS squef_sldrv
+xsl7 SLEN7 SLENB7 REL7 RELB7 LOADB SLD7 VPGM VDD VSS squef_sldrv
 
 * SL straps, driver to row 3 (estimate, 0.75 Ohm a cell pitch)
 xstrap0_0 SLD0 SL0_0 Rparasitic r=0.75

@@ -1,6 +1,6 @@
 * SQUEF source-line driver
 
-.subckt squef_sldrv SLEN SLENB SLREL SLRELB SL VPGM VDD VSS
+.subckt squef_sldrv SLEN SLENB SLREL SLRELB LOADB SL VPGM VDD VSS
 
 * pull-up gate buffer
 * The pull-up gate goes through two stages from SLENB and the pull-down gate through one from SLEN,
@@ -35,6 +35,14 @@ XM7 NG SLREL NGB VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.
 XM8 NG SLEN VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off in standby, kept small
 XM9 NG SLREL VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, slows the release
 XM14 NG SLH VSS VSS sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds NG low while SL is up
+
+* read hold
+* While the bit-line loads are on, the pull-down is on whatever the SL sense says. Without it the
+* sense and the read current hold each other: SL above the sense level keeps the pull-down off, and
+* the read current through the bleed keeps SL up, a second DC state with a read path of tens of
+* kOhm. No read overlaps a program pulse, its release or its settle clocks, so the sense still acts
+* where it is needed, after a pulse.
+XM21 NG LOADB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; overrides XM14, about three times its strength
 
 * source-line switches
 * The pull-up well sits on VDD, not VPGM. On VPGM its drain junction kicked every released SL up when

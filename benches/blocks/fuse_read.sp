@@ -9,7 +9,7 @@ Xrow vdd 0 0 vdd rwl wwl vdd 0 squef_rowdrv
 * cell at the read threshold, 1.6 kOhm
 * The bit-line load is eight 1 kOhm rppd units drawn as one strip, and the header is off.
 XRload vdd bl 0 rppd w=1u l=30.7u
-Xsldrv 0 vdd 0 vdd sl vpgm vdd 0 squef_sldrv
+Xsldrv 0 vdd 0 vdd 0 sl vpgm vdd 0 squef_sldrv
 XRvpgm vpgm 0 Rparasitic R=1e6
 XRstrap sl slfar Rparasitic R=3
 Vsense ftop slfar 0
@@ -18,7 +18,7 @@ Xbit ft bl rwl wwl 0 squef_bit
 
 * cell at the verify limit, 9 kOhm, on a second column
 XRload9k vdd bl9k 0 rppd w=1u l=30.7u
-Xsldrv9k 0 vdd 0 vdd sl9k vpgm9k vdd 0 squef_sldrv
+Xsldrv9k 0 vdd 0 vdd 0 sl9k vpgm9k vdd 0 squef_sldrv
 XRvpgm9k vpgm9k 0 Rparasitic R=1e6
 XRstrap9k sl9k slfar9k Rparasitic R=3
 Vsense9k ftop9k slfar9k 0

@@ -80,10 +80,10 @@ XMRBD relbb wlany 0 0 sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u p
 XMRBE relb relbb vdd vdd sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
 XMRBF relb relbb 0 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
 
-* source-line drivers of columns A and B, with straps to the farthest cell
-Xsldrva slena slenba rela relba sla vpgm vdd 0 squef_sldrv
+* source-line drivers of columns A and B, with straps to the farthest cell; the loads stay off
+Xsldrva slena slenba rela relba vdd sla vpgm vdd 0 squef_sldrv
 XRstrapa sla slafar Rparasitic R=3
-Xsldrvb slenb slenbb relb relbb slb vpgm vdd 0 squef_sldrv
+Xsldrvb slenb slenbb relb relbb vdd slb vpgm vdd 0 squef_sldrv
 XRstrapb slb slbfar Rparasitic R=3
 
 * row drivers of rows 0 and 1, read word lines off

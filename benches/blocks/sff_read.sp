@@ -16,7 +16,7 @@ xfuse0 SL FT0 squef_fuse r={rsel}
 xfuse1 SL FT1 squef_fuse r=100
 xfuse2 SL FT2 squef_fuse r=100
 xfuse3 SL FT3 squef_fuse r=100
-xsldrv VSS VDD VSS VDD SL VSS VDD VSS squef_sldrv
+xsldrv VSS VDD VSS VDD VSS SL VSS VDD VSS squef_sldrv
 cwire BL VSS 50f ; estimated bit-line wire
 cq Q VSS 10f ; compare inputs
 cdout DOUT VSS 5f ; sequencer input

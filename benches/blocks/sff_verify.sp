@@ -13,7 +13,7 @@ xfuse0 sl ft0 squef_fuse r=9k rblow=9k
 xfuse1 sl ft1 squef_fuse r=3k rblow=3k
 xfuse2 sl ft2 squef_fuse r=100 rblow=100
 xfuse3 sl ft3 squef_fuse r=100 rblow=100
-xsldrv 0 vdd 0 vdd sl 0 vdd 0 squef_sldrv
+xsldrv 0 vdd 0 vdd 0 sl 0 vdd 0 squef_sldrv
 cwire bl 0 50f ; estimated bit-line wire
 cq q 0 10f ; compare inputs
 cdout dout 0 5f ; sequencer input

@@ -11,7 +11,8 @@
 rclk clk_source clk 100
 
 * sequencer, co-simulated
-xseq clk rstn rd pgm tm_en a0 a1 a2 a3 a4 din dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 rwlen0 rwlen1 rwlen2
+xseq clk rstn rd pgm tm_en a0 a1 a2 a3 a4 din seq_dq0 seq_dq1 seq_dq2 seq_dq3 seq_dq4 seq_dq5
++ seq_dq6 seq_dq7 rwlen0 rwlen1 rwlen2
 + rwlen3 wwlen0 wwlen1 wwlen2 wwlen3 slen0 slen1 slen2 slen3 slen4 slen5 slen6 slen7 slrel0 slrel1
 + slrel2 slrel3 slrel4 slrel5 slrel6 slrel7 pgmen bl_pcg bl_loadb saen vsel cmpen pd0 pd1 pd2 pd3
 + pd4 pd5 pd6 pd7 busy vddc 0 seq_cosim

@@ -92,10 +92,11 @@ designing, and from the crossings record.
 | power-on release, `por_mc` | 0.83 V (125 C) and 0.68 V (-40 C) at tt, at least 38.5 mV above every shifter's take-over level over 50 samples | tt, 2.7 V |
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
-wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
-`doc/crossings.md`. Two rows miss there: the SL driver's second DC state in a read (its
-operating point finds the pull-down held off) and the VREF read tap 1.25% short of its final value at
-SAEN at ff with wcs passives. Both are listed in `signoff/pending`.
+wcs passives) are run by `make crossings`, outside CI, and recorded in `doc/crossings.md`. Its run of
+2026-12-23 22:40 UTC met every row there. The two misses of the run before it were mended: the SL
+driver's second DC state in a read (read path now 70.6 to 115.2 ohm against 150 ohm) and the VREF
+read tap at SAEN at ff with wcs passives (now 0.77% short against 1%, with a smaller VREF
+decoupling capacitor). The failure notes on the SL sense and the read-tap settling give the causes.
 
 ## Layout
 
@@ -218,7 +219,10 @@ to keep the runs short. The `macro` bench programs with VDD stepped to 3.6 V wha
 supply, then verifies and reads at the corner's supply. Commands are set 2 ns after a clock edge, and
 every command and clock input comes through 100 Ohm with 0.5 ns edges. The sequencer's outputs reach
 the macro through the kit's `sg13g2_buf_2` cells on VDDC, and each DOUT and PFb drives one
-`sg13g2_buf_1`.
+`sg13g2_buf_1`, whose output is the sequencer's DQ input. In the `read` bench, which never loads
+PD, the sequencer's DQ inputs are held low instead, because DOUT edges crossing the co-simulation's
+input bridge while the flip-flops regenerate stopped some mismatch samples (see the mismatch
+failure note).
 
 | bench | what it checks | figures |
 |---|---|---|

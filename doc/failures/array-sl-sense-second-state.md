@@ -18,8 +18,16 @@ read current lifts SL by tens of mV only, and the low state holds.
 
 ## Fix
 
-The sequencer now holds BUSY for eight clocks (160 ns) after every program pulse, so no read or
-verify starts before the bleed has taken SL down and the pull-down is back. With it the `macro`
-bench at sf reads and verifies correctly. The DC state itself is not removed: the SL sense should act
-only while the column is being programmed or released, so that a read always has its pull-down. Until
-that change, the crossings record keeps the `fuse_read` miss.
+First, the sequencer was made to hold BUSY for eight clocks (160 ns) after every program pulse, so
+no read or verify starts before the bleed has taken SL down and the pull-down is back. With it the
+`macro` bench at sf read and verified correctly, but the DC state itself remained.
+
+Then the SL sense was confined to programming. A PMOS on the pull-down's gate node (XM21 in
+`squef_sldrv`), driven by the bit-line loads' gate LOADB, holds the pull-down on whenever the loads
+are on, whatever the sense says. It is three times as strong as the sense's NMOS that holds the gate
+low. No read overlaps a pulse, its release or its settle clocks, and LOADB is high (loads off) in
+reset and with PGMOK low, so the sense still acts after a pulse and the device is off there. The
+`fuse_read` bench now drives LOADB low as a read does, and its operating point at the four crossings
+gives a read path of 70.6 to 115.2 ohm against the budget of 150 ohm (the crossings record). The
+`read` bench at tt, 2.7 V, -40 C gave the same figures before and after the change (0 errors,
+47.05 ns access), since the gate node is already high in a read in the low state.

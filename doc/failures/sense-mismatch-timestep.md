@@ -22,7 +22,21 @@ under faster settings finished and two still stopped. The 1 ns delay was part of
 the note on faster solver settings, whose sweep stopped at 8 of 30 points. The breakpoints were tried
 on this sample alone.
 
+## Fix
+
+After the SL driver's read hold and the smaller VREF decoupling capacitor, a sweep of the `read`
+bench's mismatch samples (`signoff sim` of 2026-12-23 23:15 UTC) finished sample 27 with every bit
+right, but samples 10 and 30 at -40 C stopped the same way at 118 ns. Rebuilt by hand with the
+sequencer's DQ inputs held low, both finished with every bit right (access 47.05 and 47.08 ns).
+
+A read never loads PD, so the `read` bench now holds the sequencer's DQ inputs low, while each DOUT
+still drives its gate load. The other whole-macro benches keep DQ seen by the sequencer. A sweep of
+every point of the `read` bench with the change (`signoff sim` of 2026-12-24 00:10 UTC: 30 points of
+the read row, 10 at 2.5 V and 100 mismatch samples) finished all 140 runs with every bit right, and
+the worst access time was 52.67 ns against 52.67 ns in the sweep before the change.
+
 ## State
 
-Not mended. The row stands in `signoff/pending` with the 99 samples' result. The run is deterministic,
-so the CI run repeats the stop in the same place.
+The mismatch row is met on that sweep and leaves `signoff/pending`. The stop itself, a step that
+fails on a DOUT edge through the input bridge, is not understood, and the other benches, which keep
+DQ connected, still go through it.
