@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone,
 by working concrete cases through it by hand. A second reading of the plan added the power-up case
-(row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, and the crossings added row 26. Each finding is listed with its failing case, its severity, the fix that the
+(row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, and the crossings and the CI run after them added rows 26 and 27. Each finding is listed with its failing case, its severity, the fix that the
 design carries, and the test or run that covers it in this repository. A run named as ``bench`` at a
 corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them. Figures given as
 "in the runs made while designing" come from single ``signoff sim`` runs on the schematic; the
@@ -222,7 +222,15 @@ README gives the CI run's figures.
      - At ff with wcs resistors and capacitors, 3.6 V, 125 C, the VREF read tap was 1.25% short of its
        level when SAEN rose, against the 1% budget (crossings run).
      - risks read
-     - The VREF decoupling capacitor, sized before the hold capacitors took the kickback off VREF,
-       is 0.30 pF instead of 0.39 pF (see the read-tap settling failure note).
-     - Block bench ``vref_settle`` at the crossings of ``make crossings`` (doc/crossings.md);
-       ``read`` and ``access`` rows on the extracted column.
+     - Open. A 0.30 pF decoupling capacitor met the budget, but exposed row 27 in the verify bench,
+       so the 0.39 pF capacitor stays (see the read-tap settling failure note).
+     - Block bench ``vref_settle`` at the crossings of ``make crossings`` (doc/crossings.md); listed
+       in ``signoff/pending``.
+   * - 27
+     - At ss and fs, -40 C, 3.3 and 3.6 V the sense flip-flop's held difference of 0.34 V collapsed
+       to a few mV as its tail fired, and with a 0.30 pF VREF capacitor a 3 kOhm fuse read 0.
+     - risks verify (a false pass)
+     - Open. The 0.39 pF capacitor is kept, with which the verify rows were met in the earlier CI
+       runs; larger hold capacitors or a smaller input pair are the mend (see the held-difference
+       failure note).
+     - ``verify`` rows at ss and fs, -40 C, on the extracted column.

@@ -409,7 +409,7 @@ def mim(x, y, w, l, net, tab, along=None):
 
 print("placing the capacitors")
 CAP_X = res_x0 + len(PATTERN) * RES_PITCH + 6.0
-mim(CAP_X, CHANNEL + 10.0, 14, 14, "VREF", "up")
+mim(CAP_X, CHANNEL + 10.0, 16, 16, "VREF", "up")
 HOLD_X = CAP_X + 24.0
 for column, (low, high) in enumerate((("GBL", "GREF"), ("GREF", "GBL"))):
     mim(HOLD_X + column * 9.0, CHANNEL + 14.0, 5, 2.5, low, "down", 1.5)

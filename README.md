@@ -92,11 +92,13 @@ designing, and from the crossings record.
 | power-on release, `por_mc` | 0.83 V (125 C) and 0.68 V (-40 C) at tt, at least 38.5 mV above every shifter's take-over level over 50 samples | tt, 2.7 V |
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
-wcs passives) are run by `make crossings`, outside CI, and recorded in `doc/crossings.md`. Its run of
-2026-12-23 22:40 UTC met every row there. The two misses of the run before it were mended: the SL
-driver's second DC state in a read (read path now 70.6 to 115.2 ohm against 150 ohm) and the VREF
-read tap at SAEN at ff with wcs passives (now 0.77% short against 1%, with a smaller VREF
-decoupling capacitor). The failure notes on the SL sense and the read-tap settling give the causes.
+wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
+`doc/crossings.md`. The SL driver's second DC state in a read, a miss of an earlier run, is mended:
+the bit-line loads' gate now holds the SL pull-down on during every read, and the read path is 70.6
+to 115.2 ohm against 150 ohm. The VREF read tap is still 1.25% short of its final value at SAEN at ff
+with wcs passives, against 1%, and is listed in `signoff/pending`. A smaller VREF decoupling
+capacitor met it but exposed a weakness of the sense flip-flop in the verify bench (see the
+read-tap settling and held-difference failure notes).
 
 ## Layout
 

@@ -17,6 +17,5 @@ gates open on the SAEN edge and the tail fires two inverters later, so each flip
 sampled voltages and its kick stays on its own pair of capacitors. The gates are of minimum size,
 because with 1 um devices the channel charge of the eight VREF-side gates still shifted the read
 threshold by up to 14 mV at 3.6 V and -40 C. The VREF decoupling capacitor was reduced to 0.39 pF to
-make room for the eight hold capacitors. It was later reduced to 0.30 pF so that the read tap settles in time at ff
-with wcs passives (see the read-tap settling note). The input difference at threshold now lies within 2 mV at
+make room for the eight hold capacitors. The input difference at threshold now lies within 2 mV at
 every corner, with intact and blown columns beside the one under test.

@@ -34,6 +34,8 @@ still drives its gate load. The other whole-macro benches keep DQ seen by the se
 every point of the `read` bench with the change (`signoff sim` of 2026-12-24 00:10 UTC: 30 points of
 the read row, 10 at 2.5 V and 100 mismatch samples) finished all 140 runs with every bit right, and
 the worst access time was 52.67 ns against 52.67 ns in the sweep before the change.
+Both sweeps had the 0.30 pF VREF capacitor, which was then put back to 0.39 pF (see the read-tap
+settling note). The CI run of the final design is the record for the mismatch row.
 
 ## State
 

@@ -15,11 +15,22 @@ probe of the same run showed a plain exponential with a time constant of 2.2 ns,
 9 ns from the end of the LOADB edge needs about 2.0 ns. The wcs resistors and capacitors raise both
 terms together.
 
-## Fix
+## Attempt
 
 The decoupling capacitor had been sized for the verify tap at ss, before the hold capacitors took
-the kickback off VREF (see the kickback note). It is now 14 by 14 um (0.30 pF) instead of 16 by
-16 um, in the schematic and the layout script. Probe runs of the same bench at ff_wcs gave 0.78%
-with 14 um, 0.61% with 13 um and 0.83% with a read switch of twice the width and the 16 um
-capacitor; the kick after SAEN at the verify tap rose from 2.26 to 2.4 mV with 14 um. The crossings
-record holds the run with the new capacitor.
+the kickback off VREF (see the kickback note). Probe runs of the same bench at ff_wcs gave 0.78%
+with a 14 by 14 um capacitor (0.30 pF), 0.61% with 13 um and 0.83% with a read switch of twice the
+width and the 16 um capacitor. With 14 um the crossings run of 2026-12-23 22:40 UTC met every row,
+and the drawn column passed its own sign-off.
+
+The local `.ci/run` of that commit (9ec99ce) then failed the verify row at ss and fs, -40 C, 3.3 and
+3.6 V: in the verify bench the read of row 1 into PD gave 0 for the 3 kOhm fuse of column 0, so the
+verify that must fail passed. The same run rebuilt with the 16 um capacitor's extraction read it
+right, and without the SL driver's read hold it still failed, so the capacitor decided it. A probe
+of the failing read showed the cause in the flip-flop, not in VREF (see the note on the held
+difference).
+
+## State
+
+The capacitor is back at 16 by 16 um and the crossings miss is listed in `signoff/pending` with its
+1.25%. Settling the read tap faster needs a sense flip-flop whose held inputs survive its firing.
