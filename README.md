@@ -30,9 +30,9 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 ## Results
 
-Every figure below comes from the CI run of commit 65e8002 (`bash .ci/run` on a clean clone,
-2026-12-23), except the rows marked (\*); the local `.ci/run` of commit 5096922 gave the same figures
-for every row that both ran. The whole-macro benches simulate every analog block as transistors, with estimated wire
+Every figure below comes from the local `.ci/run` of commit 3cdab2d on a clean clone (2026-12-24),
+which exited 0 after 52 minutes with `squef.toml` OPEN on the power-up row alone and
+`squef_core.toml` SIGNOFF PASS. The whole-macro benches simulate every analog block as transistors, with estimated wire
 loads and the sequencer co-simulated in Icarus. Column 0 (`squef_core`: four cells, their sense
 flip-flop and the VREF generator) is drawn, and every whole-macro run simulates its extraction
 (capacitance only) with the other seven columns as schematic. The datasheet is
@@ -46,27 +46,25 @@ flip-flop and the VREF generator) is drawn, and every whole-macro run simulates 
 | access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 52.64 ns (least 43.85) | ss, 2.7 V, 125 C | met, extracted column |
 | column (`squef_core.toml`) | `column.errors`, the drawn column alone | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column (SIGNOFF PASS, with DRC 0 and LVS match) |
 | program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.95 mA (28.82 cold) | ss, 3.6 V, 125 C | met, schematic |
-| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 29.67 uA | ss, 3.6 V, -40 C | met, schematic |
-| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 36.69 uA | ff, 3.6 V, -40 C | met, schematic |
-| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 29.67 uA | ss, 3.6 V, -40 C | met, schematic |
-| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 99 samples | tt, 2.7 V, -40 and 125 C | open: sample 27 at -40 C stopped in ngspice |
+| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 29.57 uA | ss, 3.6 V, -40 C | met, schematic |
+| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 36.68 uA | ff, 3.6 V, -40 C | met, schematic |
+| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 29.57 uA | ss, 3.6 V, -40 C | met, schematic |
+| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extracted column |
 | mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met, schematic |
 | por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 38.5 mV | tt, 2.7 V, 125 C | met, schematic |
-| read_current | `current.iavg_ma` | at most 2.5 mA | 0.821 mA | tt, 3.3 V, 27 C | met, extracted column |
-| standby | `standby.istby_ua` | at most 2 uA | 0.536 uA | ff, 3.6 V, 125 C | met, schematic |
+| read_current | `current.iavg_ma` | at most 2.5 mA | 0.823 mA | tt, 3.3 V, 27 C | met, extracted column |
+| standby | `standby.istby_ua` | at most 2 uA | 0.537 uA | ff, 3.6 V, 125 C | met, schematic |
 | core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.323 uA | ff, 3.6 V, 125 C | met, schematic |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.326 uA in the 4 of 6 runs that finish | ff, ss, sf at 3.6 V, -40 and 125 C | open: ff and ss at -40 C stop in ngspice |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.498 uA in the 3 of 6 runs that finish | ff, ss, sf at 3.6 V, -40 and 125 C | open: ff at -40 C and sf at -40 and 125 C stop in ngspice |
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extracted column |
 | access_50ns (stretch) | `read.access_ns` | at most 50 ns | 52.64 ns; 5 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
-| model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 1.338% | ss | met, model against the schematic's transistors (\*) |
-| model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.330 and 5.005 kOhm | sf | met, schematic (\*) |
-| logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met (\*) |
-| flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.741 ns, 0.104 ns | slow and fast Liberty, 5% derate | met (\*) |
+| model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 1.338% | ss | met, model against the schematic's transistors |
+| model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.330 and 5.005 kOhm | sf | met, schematic |
+| logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met |
+| flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.741 ns, 0.104 ns | slow and fast Liberty, 5% derate | met |
 
-(\*) These rows are new since that CI run. Their figures come from the local `.ci/run` of commit 5096922
-on a clean clone (2026-12-23), whose spec check ended OPEN with the same figures as the other rows
-above; the datasheet's tables are generated from that run's values.
+The datasheet's tables are generated from the same run's values.
 
 The whole-macro runs include the extraction of `squef_core` (614 wiring capacitors) with every other
 block as schematic, so the rows on the read path are marked "extracted column". signoff's table
@@ -93,7 +91,7 @@ designing, and from the crossings record.
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
 wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
-`doc/crossings.md`. The SL driver's second DC state in a read, a miss of an earlier run, is mended:
+`doc/crossings.md` (its run of 2026-12-24 00:41 UTC). The SL driver's second DC state in a read, a miss of an earlier run, is mended:
 the bit-line loads' gate now holds the SL pull-down on during every read, and the read path is 70.6
 to 115.2 ohm against 150 ohm. The VREF read tap is still 1.25% short of its final value at SAEN at ff
 with wcs passives, against 1%, and is listed in `signoff/pending`. A smaller VREF decoupling
@@ -163,34 +161,32 @@ lets SL down, and commands in that time are ignored.
 
 ## Bench times
 
-Each figure is the mean wall time of one run in the CI run of commit 65e8002 (`bash .ci/run` on a
-clean clone, 2026-12-23), taken from the run folders' file times, with eight runs sharing eight cores.
-The `squef.toml` sign-off took 2,628 s of simulation plus 297 s for its fault, `squef_core.toml` took about 2 minutes, and the whole `.ci/run`
-took 51 minutes (user time 6.1 hours), against an aim of 30 minutes. The read, verify and macro runs are still well above the
-plan's 60 s for a whole-macro run, so the aim is not met.
-
-The local `.ci/run` of commit 5096922, with the model, logic and flow benches and four planted faults,
-ended green here in 103 minutes. Its spec check took 5561 s and its faults 412 s, and reads took about
-170 s each on this machine, twice the time above, so the times below are the earlier run's.
+Each figure is the mean wall time of one run in the local `.ci/run` of commit 3cdab2d on a clean
+clone (2026-12-24), taken from the run folders' file times, with eight runs sharing eight cores. The
+`squef.toml` spec check took 2,833 s and its three faults 195 s, `squef_core.toml` about 1.5
+minutes, and the whole `.ci/run` 52 minutes (user time 5.9 hours), against an aim of 30 minutes. The
+aim is not met. A profile of one read (in the note on faster solver settings) puts about two thirds
+of a run in evaluating some 1,550 PSP transistors at each Newton iteration; the faster solver
+settings tried there each stopped some reads.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| `read` (with the 100 mismatch samples and the 2.5 V stretch) | 140 | 85 |
-| `verify` | 30 | 139 |
-| `macro` | 5 | 203 |
-| `program` (with the fast-corner and abort rows) | 8 | 145 |
-| `current` | 1 | 108 |
+| `read` (the read row and the 2.5 V stretch) | 40 | 105 |
+| `read` (the 100 mismatch samples) | 100 | 79 |
+| `verify` | 30 | 189 |
+| `macro` | 5 | 290 |
+| `program` (with the fast-corner and abort rows) | 8 | 123 |
+| `current` | 1 | 94 |
 | `standby` | 1 | 58 |
-| `coreoff` | 1 | 54 |
-| `powerup` (stopped runs included) | 6 | 154 |
-| `sffv` | 100 | 12 |
+| `coreoff` | 1 | 42 |
+| `powerup` (stopped runs included) | 6 | 137 |
+| `sffv` | 100 | 8 |
 | `por_mc` | 100 | 2 |
 | `por` | 1 | 1 |
-| `column` (`squef_core.toml`) | 30 | 26 |
-| fault `vref_select_swapped` (reruns `macro` at tt) | 1 | 297 |
-| `model` (new, from one `signoff sim` run, three corners at a time) | 5 | 109 to 126 |
-| `logic` (new) | 1 | 2 |
-| `flow` (new, three threads) | 1 | about 190 |
+| `model` (command) | 5 | about 60 |
+| `logic` (command) | 1 | 2 |
+| `flow` (command, three threads) | 1 | about 90 |
+| `column` (`squef_core.toml`) | 30 | 18 |
 
 ## Repository
 

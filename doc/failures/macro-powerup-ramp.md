@@ -61,3 +61,17 @@ Each stop is still named on a core-side net of the RWLEN0 shifter with the core 
 its switching level, so a floating or weakly held node remains in that path. The next step is to
 look at the shifters' core-side nets and the detector's hysteresis node H at the two stopping
 points with every node saved.
+
+In the local `.ci/run` of commit 3cdab2d, after the SL driver gained its read hold (a PMOS on the
+pull-down's gate, driven by LOADB, which the forced load shifter holds at VDD during power-up), the
+stops moved. Three runs finish, with at most 0.498 uA in any fuse:
+
+| corner, 3.6 V | -40 C | 125 C |
+|---|---|---|
+| ss | 0.498 uA | 0.294 uA |
+| ff | stops at 0.935 ms (rwlen0) | 0.090 uA |
+| sf | stops at 1.001 ms (slen5) | stops at 0.850 ms (rwlen0) |
+
+Every stop still falls near the detector's release, on a net the sequencer drives, and the runs
+that move between finishing and stopping with small circuit changes point to the numerics of that
+release rather than to a current in a fuse.
