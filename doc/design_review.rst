@@ -163,7 +163,8 @@ README gives the CI run's figures.
      - risks the CI time
      - Two reads with opposite latch starts, shorter preambles, a two-bit ``macro`` sequence, fewer
        time points (xtrtol 3, a 2 ns step cap).
-     - The README's bench times and CI's total. The 30-minute aim is not met: KLU, trapezoidal
+     - The README's bench times and CI's total (52 minutes in the local run of commit 3cdab2d).
+       The 30-minute aim is not met: KLU, trapezoidal
        steps, xtrtol 7 and looser vntol each cut a read's time by up to 45%, but stopped several
        reads of a 40-point sweep a few ns after SAEN, so none is used (see the note on faster solver
        settings).

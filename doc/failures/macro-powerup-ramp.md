@@ -73,5 +73,5 @@ stops moved. Three runs finish, with at most 0.498 uA in any fuse:
 | sf | stops at 1.001 ms (slen5) | stops at 0.850 ms (rwlen0) |
 
 Every stop still falls near the detector's release, on a net the sequencer drives, and the runs
-that move between finishing and stopping with small circuit changes point to the numerics of that
-release rather than to a current in a fuse.
+that move between finishing and stopping with small circuit changes suggest that the trouble lies in
+the numerics of that release. No run that finishes shows a fuse current above 0.5 uA.
