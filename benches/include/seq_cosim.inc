@@ -29,46 +29,91 @@ aseq_drive [ q_rwlen0 q_rwlen1 q_rwlen2 q_rwlen3 q_wwlen0 q_wwlen1 q_wwlen2 q_ww
 + u_bl_pcg u_bl_loadb u_saen u_vsel u_cmpen u_pd0 u_pd1 u_pd2 u_pd3 u_pd4 u_pd5 u_pd6 u_pd7
 + u_busy ] seq_drive
 
-* Buffer every control on VDDC
-xbuf_rwlen0 RWLEN0 u_rwlen0 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_rwlen1 RWLEN1 u_rwlen1 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_rwlen2 RWLEN2 u_rwlen2 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_rwlen3 RWLEN3 u_rwlen3 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_wwlen0 WWLEN0 u_wwlen0 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_wwlen1 WWLEN1 u_wwlen1 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_wwlen2 WWLEN2 u_wwlen2 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_wwlen3 WWLEN3 u_wwlen3 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slen0 SLEN0 u_slen0 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slen1 SLEN1 u_slen1 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slen2 SLEN2 u_slen2 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slen3 SLEN3 u_slen3 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slen4 SLEN4 u_slen4 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slen5 SLEN5 u_slen5 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slen6 SLEN6 u_slen6 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slen7 SLEN7 u_slen7 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slrel0 SLREL0 u_slrel0 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slrel1 SLREL1 u_slrel1 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slrel2 SLREL2 u_slrel2 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slrel3 SLREL3 u_slrel3 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slrel4 SLREL4 u_slrel4 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slrel5 SLREL5 u_slrel5 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slrel6 SLREL6 u_slrel6 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_slrel7 SLREL7 u_slrel7 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pgmen PGMEN u_pgmen VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_bl_pcg BL_PCG u_bl_pcg VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_bl_loadb BL_LOADB u_bl_loadb VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_saen SAEN u_saen VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_vsel VSEL u_vsel VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_cmpen CMPEN u_cmpen VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pd0 PD0 u_pd0 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pd1 PD1 u_pd1 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pd2 PD2 u_pd2 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pd3 PD3 u_pd3 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pd4 PD4 u_pd4 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pd5 PD5 u_pd5 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pd6 PD6 u_pd6 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_pd7 PD7 u_pd7 VDDC VSS sg13g2_buf_2 ; one level shifter input and its wire
-xbuf_busy BUSY u_busy VDDC VSS sg13g2_buf_2 ; bench probe only
+* Output stage of every control
+* Each control leaves the sequencer through a kit sg13g2_buf_2 on VDDC. The bench draws it as its
+* Thevenin equivalent: the output bridge's 100 ps edge, scaled by VDDC so that an unpowered core
+* drives nothing, through the buffer's mid-rail resistance at tt, 1.2 V (1.19 kOhm pulling down,
+* 1.55 kOhm pulling up, from a DC run of the kit cell). The 39 buffers were 156 transistors, a
+* tenth of a whole-macro run's device evaluations, and the shifter inputs that they drive take a
+* few tens of fF, so the edge is set by the bridge either way.
+bbuf_rwlen0 s_rwlen0 VSS v=v(u_rwlen0)*v(VDDC,VSS)
+rbuf_rwlen0 RWLEN0 s_rwlen0 1.2k ; into one level shifter input
+bbuf_rwlen1 s_rwlen1 VSS v=v(u_rwlen1)*v(VDDC,VSS)
+rbuf_rwlen1 RWLEN1 s_rwlen1 1.2k ; into one level shifter input
+bbuf_rwlen2 s_rwlen2 VSS v=v(u_rwlen2)*v(VDDC,VSS)
+rbuf_rwlen2 RWLEN2 s_rwlen2 1.2k ; into one level shifter input
+bbuf_rwlen3 s_rwlen3 VSS v=v(u_rwlen3)*v(VDDC,VSS)
+rbuf_rwlen3 RWLEN3 s_rwlen3 1.2k ; into one level shifter input
+bbuf_wwlen0 s_wwlen0 VSS v=v(u_wwlen0)*v(VDDC,VSS)
+rbuf_wwlen0 WWLEN0 s_wwlen0 1.2k ; into one level shifter input
+bbuf_wwlen1 s_wwlen1 VSS v=v(u_wwlen1)*v(VDDC,VSS)
+rbuf_wwlen1 WWLEN1 s_wwlen1 1.2k ; into one level shifter input
+bbuf_wwlen2 s_wwlen2 VSS v=v(u_wwlen2)*v(VDDC,VSS)
+rbuf_wwlen2 WWLEN2 s_wwlen2 1.2k ; into one level shifter input
+bbuf_wwlen3 s_wwlen3 VSS v=v(u_wwlen3)*v(VDDC,VSS)
+rbuf_wwlen3 WWLEN3 s_wwlen3 1.2k ; into one level shifter input
+bbuf_slen0 s_slen0 VSS v=v(u_slen0)*v(VDDC,VSS)
+rbuf_slen0 SLEN0 s_slen0 1.2k ; into one level shifter input
+bbuf_slen1 s_slen1 VSS v=v(u_slen1)*v(VDDC,VSS)
+rbuf_slen1 SLEN1 s_slen1 1.2k ; into one level shifter input
+bbuf_slen2 s_slen2 VSS v=v(u_slen2)*v(VDDC,VSS)
+rbuf_slen2 SLEN2 s_slen2 1.2k ; into one level shifter input
+bbuf_slen3 s_slen3 VSS v=v(u_slen3)*v(VDDC,VSS)
+rbuf_slen3 SLEN3 s_slen3 1.2k ; into one level shifter input
+bbuf_slen4 s_slen4 VSS v=v(u_slen4)*v(VDDC,VSS)
+rbuf_slen4 SLEN4 s_slen4 1.2k ; into one level shifter input
+bbuf_slen5 s_slen5 VSS v=v(u_slen5)*v(VDDC,VSS)
+rbuf_slen5 SLEN5 s_slen5 1.2k ; into one level shifter input
+bbuf_slen6 s_slen6 VSS v=v(u_slen6)*v(VDDC,VSS)
+rbuf_slen6 SLEN6 s_slen6 1.2k ; into one level shifter input
+bbuf_slen7 s_slen7 VSS v=v(u_slen7)*v(VDDC,VSS)
+rbuf_slen7 SLEN7 s_slen7 1.2k ; into one level shifter input
+bbuf_slrel0 s_slrel0 VSS v=v(u_slrel0)*v(VDDC,VSS)
+rbuf_slrel0 SLREL0 s_slrel0 1.2k ; into one level shifter input
+bbuf_slrel1 s_slrel1 VSS v=v(u_slrel1)*v(VDDC,VSS)
+rbuf_slrel1 SLREL1 s_slrel1 1.2k ; into one level shifter input
+bbuf_slrel2 s_slrel2 VSS v=v(u_slrel2)*v(VDDC,VSS)
+rbuf_slrel2 SLREL2 s_slrel2 1.2k ; into one level shifter input
+bbuf_slrel3 s_slrel3 VSS v=v(u_slrel3)*v(VDDC,VSS)
+rbuf_slrel3 SLREL3 s_slrel3 1.2k ; into one level shifter input
+bbuf_slrel4 s_slrel4 VSS v=v(u_slrel4)*v(VDDC,VSS)
+rbuf_slrel4 SLREL4 s_slrel4 1.2k ; into one level shifter input
+bbuf_slrel5 s_slrel5 VSS v=v(u_slrel5)*v(VDDC,VSS)
+rbuf_slrel5 SLREL5 s_slrel5 1.2k ; into one level shifter input
+bbuf_slrel6 s_slrel6 VSS v=v(u_slrel6)*v(VDDC,VSS)
+rbuf_slrel6 SLREL6 s_slrel6 1.2k ; into one level shifter input
+bbuf_slrel7 s_slrel7 VSS v=v(u_slrel7)*v(VDDC,VSS)
+rbuf_slrel7 SLREL7 s_slrel7 1.2k ; into one level shifter input
+bbuf_pgmen s_pgmen VSS v=v(u_pgmen)*v(VDDC,VSS)
+rbuf_pgmen PGMEN s_pgmen 1.2k ; into one level shifter input
+bbuf_bl_pcg s_bl_pcg VSS v=v(u_bl_pcg)*v(VDDC,VSS)
+rbuf_bl_pcg BL_PCG s_bl_pcg 1.2k ; into one level shifter input
+bbuf_bl_loadb s_bl_loadb VSS v=v(u_bl_loadb)*v(VDDC,VSS)
+rbuf_bl_loadb BL_LOADB s_bl_loadb 1.2k ; into one level shifter input
+bbuf_saen s_saen VSS v=v(u_saen)*v(VDDC,VSS)
+rbuf_saen SAEN s_saen 1.2k ; into one level shifter input
+bbuf_vsel s_vsel VSS v=v(u_vsel)*v(VDDC,VSS)
+rbuf_vsel VSEL s_vsel 1.2k ; into one level shifter input
+bbuf_cmpen s_cmpen VSS v=v(u_cmpen)*v(VDDC,VSS)
+rbuf_cmpen CMPEN s_cmpen 1.2k ; into one level shifter input
+bbuf_pd0 s_pd0 VSS v=v(u_pd0)*v(VDDC,VSS)
+rbuf_pd0 PD0 s_pd0 1.2k ; into one level shifter input
+bbuf_pd1 s_pd1 VSS v=v(u_pd1)*v(VDDC,VSS)
+rbuf_pd1 PD1 s_pd1 1.2k ; into one level shifter input
+bbuf_pd2 s_pd2 VSS v=v(u_pd2)*v(VDDC,VSS)
+rbuf_pd2 PD2 s_pd2 1.2k ; into one level shifter input
+bbuf_pd3 s_pd3 VSS v=v(u_pd3)*v(VDDC,VSS)
+rbuf_pd3 PD3 s_pd3 1.2k ; into one level shifter input
+bbuf_pd4 s_pd4 VSS v=v(u_pd4)*v(VDDC,VSS)
+rbuf_pd4 PD4 s_pd4 1.2k ; into one level shifter input
+bbuf_pd5 s_pd5 VSS v=v(u_pd5)*v(VDDC,VSS)
+rbuf_pd5 PD5 s_pd5 1.2k ; into one level shifter input
+bbuf_pd6 s_pd6 VSS v=v(u_pd6)*v(VDDC,VSS)
+rbuf_pd6 PD6 s_pd6 1.2k ; into one level shifter input
+bbuf_pd7 s_pd7 VSS v=v(u_pd7)*v(VDDC,VSS)
+rbuf_pd7 PD7 s_pd7 1.2k ; into one level shifter input
+bbuf_busy s_busy VSS v=v(u_busy)*v(VDDC,VSS)
+rbuf_busy BUSY s_busy 1.2k ; bench probe only
 
 * Bridge and logic models
 * The input bridge has one threshold at half of VDDC and no unknown band, because an X on CLK
@@ -77,6 +122,6 @@ xbuf_busy BUSY u_busy VDDC VSS sg13g2_buf_2 ; bench probe only
 .model seq_sense adc_bridge in_low={vddc/2} in_high={vddc/2} rise_delay=10p fall_delay=10p
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/squef_seq_pgm10.vvp"]
 + delay=200p
-.model seq_drive dac_bridge out_low=0 out_high={vddc} out_undef={vddc/2} t_rise=100p t_fall=100p
+.model seq_drive dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 + input_load=1f
 .ends seq_cosim

@@ -217,8 +217,9 @@ benches build the sequencer with a program pulse of 10 clocks (200 ns) instead o
 to keep the runs short. The `macro` bench programs with VDD stepped to 3.6 V whatever the corner's
 supply, then verifies and reads at the corner's supply. Commands are set 2 ns after a clock edge, and
 every command and clock input comes through 100 Ohm with 0.5 ns edges. The sequencer's outputs reach
-the macro through the kit's `sg13g2_buf_2` cells on VDDC, and each DOUT and PFb drives one
-`sg13g2_buf_1`, whose output is the sequencer's DQ input. In the `read` bench, which never loads
+the macro as the Thevenin equivalent of the kit's `sg13g2_buf_2` on VDDC (a 100 ps edge scaled by
+VDDC through 1.2 kOhm); the power-up bench keeps the kit cells, because there VDDC ramps. Each DOUT
+and PFb drives one `sg13g2_buf_1`, whose output is the sequencer's DQ input. In the `read` bench, which never loads
 PD, the sequencer's DQ inputs are held low instead, because DOUT edges crossing the co-simulation's
 input bridge while the flip-flops regenerate stopped some mismatch samples (see the mismatch
 failure note).
