@@ -1,6 +1,7 @@
 * squef_cmp program-verify compare
 
-.subckt squef_cmp PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CMPEN PFB VDD VDDC VSS
+.subckt squef_cmp PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PDB0 PDB1 PDB2 PDB3 PDB4 PDB5 PDB6
++ PDB7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 CMPEN PFB VDD VDDC VSS
 
 * enable phases
 * The precharge and the foot follow CMPEN two inverters late, so the latch closes before
@@ -16,8 +17,6 @@ xkeeper DYN VSS VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68
 xfoot FOOT CMPEND VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; shared by every leg, keeps one leg's stack resistance low
 
 * bit 0
-xpdinvn0 PDB0 PD0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
-xpdinvp0 PDB0 PD0 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xqinvn0 QB0 Q0 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
 xqinvp0 QB0 Q0 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xhighpd0 DYN PD0 HIGH0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leg of PD high and Q low, over 100 uA at ss
@@ -26,8 +25,6 @@ xlowpd0 DYN PDB0 LOW0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 xlowq0 LOW0 Q0 FOOT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second device of the same leg
 
 * bit 1
-xpdinvn1 PDB1 PD1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
-xpdinvp1 PDB1 PD1 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xqinvn1 QB1 Q1 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
 xqinvp1 QB1 Q1 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xhighpd1 DYN PD1 HIGH1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leg of PD high and Q low, over 100 uA at ss
@@ -36,8 +33,6 @@ xlowpd1 DYN PDB1 LOW1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 xlowq1 LOW1 Q1 FOOT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second device of the same leg
 
 * bit 2
-xpdinvn2 PDB2 PD2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
-xpdinvp2 PDB2 PD2 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xqinvn2 QB2 Q2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
 xqinvp2 QB2 Q2 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xhighpd2 DYN PD2 HIGH2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leg of PD high and Q low, over 100 uA at ss
@@ -46,8 +41,6 @@ xlowpd2 DYN PDB2 LOW2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 xlowq2 LOW2 Q2 FOOT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second device of the same leg
 
 * bit 3
-xpdinvn3 PDB3 PD3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
-xpdinvp3 PDB3 PD3 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xqinvn3 QB3 Q3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
 xqinvp3 QB3 Q3 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xhighpd3 DYN PD3 HIGH3 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leg of PD high and Q low, over 100 uA at ss
@@ -56,8 +49,6 @@ xlowpd3 DYN PDB3 LOW3 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 xlowq3 LOW3 Q3 FOOT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second device of the same leg
 
 * bit 4
-xpdinvn4 PDB4 PD4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
-xpdinvp4 PDB4 PD4 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xqinvn4 QB4 Q4 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
 xqinvp4 QB4 Q4 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xhighpd4 DYN PD4 HIGH4 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leg of PD high and Q low, over 100 uA at ss
@@ -66,8 +57,6 @@ xlowpd4 DYN PDB4 LOW4 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 xlowq4 LOW4 Q4 FOOT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second device of the same leg
 
 * bit 5
-xpdinvn5 PDB5 PD5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
-xpdinvp5 PDB5 PD5 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xqinvn5 QB5 Q5 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
 xqinvp5 QB5 Q5 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xhighpd5 DYN PD5 HIGH5 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leg of PD high and Q low, over 100 uA at ss
@@ -76,8 +65,6 @@ xlowpd5 DYN PDB5 LOW5 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 xlowq5 LOW5 Q5 FOOT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second device of the same leg
 
 * bit 6
-xpdinvn6 PDB6 PD6 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
-xpdinvp6 PDB6 PD6 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xqinvn6 QB6 Q6 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
 xqinvp6 QB6 Q6 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xhighpd6 DYN PD6 HIGH6 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leg of PD high and Q low, over 100 uA at ss
@@ -86,8 +73,6 @@ xlowpd6 DYN PDB6 LOW6 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 xlowq6 LOW6 Q6 FOOT VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; second device of the same leg
 
 * bit 7
-xpdinvn7 PDB7 PD7 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
-xpdinvp7 PDB7 PD7 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xqinvn7 QB7 Q7 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; drives one leg gate
 xqinvp7 QB7 Q7 VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for equal edges
 xhighpd7 DYN PD7 HIGH7 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; leg of PD high and Q low, over 100 uA at ss

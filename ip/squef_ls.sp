@@ -1,6 +1,6 @@
 * SQUEF level shifter
 
-.subckt squef_ls IN INB OK OUT OUTB VDD VSS
+.subckt squef_ls IN INB OK OKB OUT OUTB VDD VSS
 
 * input pair
 XM1 XB IN EN VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; beats the latch with 0.3 V overdrive at sf -40 C
@@ -13,8 +13,7 @@ XM5 X XB VDD VDD sg13_hv_pmos w=0.3u l=1.5u as=0.102p ad=0.102p ps=1.28u pd=1.28
 
 * OK forcing
 * OK low cuts the IN side and pulls X low, so a latch that powered up set is reset, not only masked.
-XM6 OKB OK VDD VDD sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, static
-XM7 OKB OK VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, static
+* OKB comes from the power-on detector, shared by every shifter.
 XM8 X OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; several times XM5 at every corner
 * EN is held at VDD while OK is low, so XM1 stays off whatever IN does and EN does not float. A
 * floating EN in every forced shifter was one cause of the stalled power-up transients.

@@ -1,6 +1,6 @@
 * SQUEF power-on detector
 
-.subckt squef_por VDDC PGMOK VDD VSS
+.subckt squef_por VDDC PGMOK PGMOKB VDD VSS
 
 * sense
 XM1 S VDDC VSS VSS sg13_hv_nmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; long, so S falls near 0.85 V of VDDC
@@ -29,5 +29,9 @@ XM11 B A VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88
 XM12 B A VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
 XM13 PGMOK B VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 38 OK inputs, one per shifter
 XM14 PGMOK B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of XM13
+
+* complement for the shifters' forcing devices
+XM15 PGMOKB PGMOK VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 38 forcing gates of 0.5 um
+XM16 PGMOKB PGMOK VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XM15
 
 .ends squef_por

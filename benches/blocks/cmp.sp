@@ -10,23 +10,33 @@ vvss vss 0 0
 * Program data and read data
 * Both hold 0x5A through 2 kOhm, about a level shifter or SR latch output. Bit 3 mismatches
 * with Q3 low (1.5 us to 1.6 us and from 1.9 us on) and with PD3 low (1.7 us to 1.8 us).
+* Each PD comes with its complement, as the shifter's two outputs give it.
 rpd0 pd0 vss 2k
+rpdb0 pdb0 vdd 2k
 rq0 q0 vss 2k
 rpd1 pd1 vdd 2k
+rpdb1 pdb1 vss 2k
 rq1 q1 vdd 2k
 rpd2 pd2 vss 2k
+rpdb2 pdb2 vdd 2k
 rq2 q2 vss 2k
 vpd3 pd3_source 0 pwl(0 {vdd} 1700n {vdd} 1701n 0 1800n 0 1801n {vdd})
 rpd3 pd3_source pd3 2k
+vpdb3 pdb3_source 0 pwl(0 0 1700n 0 1701n {vdd} 1800n {vdd} 1801n 0)
+rpdb3 pdb3_source pdb3 2k
 vq3 q3_source 0 pwl(0 {vdd} 1500n {vdd} 1501n 0 1600n 0 1601n {vdd} 1900n {vdd} 1901n 0)
 rq3 q3_source q3 2k
 rpd4 pd4 vdd 2k
+rpdb4 pdb4 vss 2k
 rq4 q4 vdd 2k
 rpd5 pd5 vss 2k
+rpdb5 pdb5 vdd 2k
 rq5 q5 vss 2k
 rpd6 pd6 vdd 2k
+rpdb6 pdb6 vss 2k
 rq6 q6 vdd 2k
 rpd7 pd7 vss 2k
+rpdb7 pdb7 vdd 2k
 rq7 q7 vss 2k
 
 * Compare enable
@@ -42,7 +52,7 @@ vcmpen cmpen_source 0 pwl(0 0
 rcmpen cmpen_source cmpen 1k
 
 * Compare
-xcmp pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 q0 q1 q2 q3 q4 q5 q6 q7 cmpen pfb vdd vddc vss squef_cmp
+xcmp pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 pdb0 pdb1 pdb2 pdb3 pdb4 pdb5 pdb6 pdb7 q0 q1 q2 q3 q4 q5 q6 q7 cmpen pfb vdd vddc vss squef_cmp
 cpfb pfb vss 20f
 
 * Start the verdict latch at fail, so the first verify must turn it over

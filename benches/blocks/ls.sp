@@ -11,10 +11,12 @@ Rdata data in 1k
 Rdatab datab inb 1k
 Vok okdrive 0 PWL(0 {vdd} 150n {vdd} 150.5n 0 200n 0 200.5n {vdd})
 Rok okdrive ok 2k
+Vokb okbdrive 0 PWL(0 0 150n 0 150.5n {vdd} 200n {vdd} 200.5n 0)
+Rokb okbdrive okb 2k
 
 * program-row shifter under OK, read-row shifter with OK tied high
-Xwwl in inb ok wwlen wwlenb vdd 0 squef_ls
-Xrwl in inb vdd rwlen rwlenb vdd 0 squef_ls
+Xwwl in inb ok okb wwlen wwlenb vdd 0 squef_ls
+Xrwl in inb vdd 0 rwlen rwlenb vdd 0 squef_ls
 
 * row driver
 Xrow rwlen rwlenb wwlen wwlenb rwl wwl vdd 0 squef_rowdrv

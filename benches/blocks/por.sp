@@ -8,13 +8,13 @@ Vddpor vddpor 0 {vdd}
 Vddc vddc 0 PWL(0 0 {tup} 0 {tup+vddc*1m} {vddc} {tdown} {vddc} {tdown+vddc*1m} 0)
 
 * detector under test
-Xpor vddc pgmok vddpor 0 squef_por
+Xpor vddc pgmok pgmokb vddpor 0 squef_por
 
 * program-row shifter that powered up set, with its row driver
 * IN is held low by the core and INB follows VDDC, both through the core's output resistance.
 Rin in 0 1k
 Rinb vddc inb 1k
-Xls in inb pgmok wwlen wwlenb vdd 0 squef_ls
+Xls in inb pgmok pgmokb wwlen wwlenb vdd 0 squef_ls
 Xrow 0 vdd wwlen wwlenb rwl wwl vdd 0 squef_rowdrv
 Cwwl wwl 0 3.5p
 Crwl rwl 0 0.6p

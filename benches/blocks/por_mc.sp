@@ -8,15 +8,16 @@ Vddc vddc 0 PWL(0 0 5u 0 105u 1.32)
 
 * detector and the shifters it forces
 * Two program shifters start set and must stay forced off until the release. The other 34 OK
-* inputs of the macro are a capacitor of their gate area.
-Xpor vddc pgmok vdd 0 squef_por
-Cok pgmok 0 0.25p
+* inputs and 36 forcing gates of the macro are capacitors of their gate area.
+Xpor vddc pgmok pgmokb vdd 0 squef_por
+Cok pgmok 0 0.22p
+Cokb pgmokb 0 0.05p
 Rfin1 0 fin1 1k
 Rfinb1 vddc finb1 1k
-Xforced1 fin1 finb1 pgmok fout1 foutb1 vdd 0 squef_ls
+Xforced1 fin1 finb1 pgmok pgmokb fout1 foutb1 vdd 0 squef_ls
 Rfin2 0 fin2 1k
 Rfinb2 vddc finb2 1k
-Xforced2 fin2 finb2 pgmok fout2 foutb2 vdd 0 squef_ls
+Xforced2 fin2 finb2 pgmok pgmokb fout2 foutb2 vdd 0 squef_ls
 .ic v(xforced1.x)={vdd} v(xforced1.xb)=0 v(xforced2.x)={vdd} v(xforced2.xb)=0
 
 * free shifters, each started on the side opposite to its input
@@ -24,16 +25,16 @@ Xforced2 fin2 finb2 pgmok fout2 foutb2 vdd 0 squef_ls
 * the shifter can set the state it is asked for.
 Rdin1 0 din1 1k
 Rdinb1 vddc dinb1 1k
-Xfree1 din1 dinb1 vdd dout1 doutb1 vdd 0 squef_ls
+Xfree1 din1 dinb1 vdd 0 dout1 doutb1 vdd 0 squef_ls
 Rdin2 0 din2 1k
 Rdinb2 vddc dinb2 1k
-Xfree2 din2 dinb2 vdd dout2 doutb2 vdd 0 squef_ls
+Xfree2 din2 dinb2 vdd 0 dout2 doutb2 vdd 0 squef_ls
 Rdin3 vddc din3 1k
 Rdinb3 0 dinb3 1k
-Xfree3 din3 dinb3 vdd dout3 doutb3 vdd 0 squef_ls
+Xfree3 din3 dinb3 vdd 0 dout3 doutb3 vdd 0 squef_ls
 Rdin4 vddc din4 1k
 Rdinb4 0 dinb4 1k
-Xfree4 din4 dinb4 vdd dout4 doutb4 vdd 0 squef_ls
+Xfree4 din4 dinb4 vdd 0 dout4 doutb4 vdd 0 squef_ls
 .ic v(xfree1.x)={vdd} v(xfree1.xb)=0 v(xfree2.x)={vdd} v(xfree2.xb)=0
 .ic v(xfree3.x)=0 v(xfree3.xb)={vdd} v(xfree4.x)=0 v(xfree4.xb)={vdd}
 

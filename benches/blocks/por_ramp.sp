@@ -2,15 +2,15 @@ SQUEF power-on detector during a VDD ramp
 
 * VDD first, ramped over 100 us and over 1 us, with VDDC at 0 V
 Vslow vddslow 0 PWL(0 0 100u {vdd})
-Xslow 0 okslow vddslow 0 squef_por
+Xslow 0 okslow okbslow vddslow 0 squef_por
 Cslow okslow 0 100f
 Vfast vddfast 0 PWL(0 0 1u {vdd})
-Xfast 0 okfast vddfast 0 squef_por
+Xfast 0 okfast okbfast vddfast 0 squef_por
 Cfast okfast 0 100f
 
 * VDDC first, VDD ramped over 100 us
 Vddc vddc 0 {vddc}
-Xcore vddc okcore vddslow 0 squef_por
+Xcore vddc okcore okbcore vddslow 0 squef_por
 Ccore okcore 0 100f
 
 .control

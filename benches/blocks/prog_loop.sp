@@ -40,14 +40,14 @@ Rrelb relbc relbin 1k
 Rrelbb relbcb relbinb 1k
 
 * power-on detector and shifters
-Xpor vddc pgmok vdd 0 squef_por
-Xlswwl0 wwl0in wwl0inb pgmok wwlen0 wwlenb0 vdd 0 squef_ls
-Xlswwl1 wwl1in wwl1inb pgmok wwlen1 wwlenb1 vdd 0 squef_ls
-Xlshdr hdrin hdrinb pgmok hdren hdrenb vdd 0 squef_ls
-Xlssla slain slainb pgmok slena slenba vdd 0 squef_ls
-Xlsrela relain relainb pgmok slrela slrelba vdd 0 squef_ls
-Xlsslb slbin slbinb pgmok slenb slenbb vdd 0 squef_ls
-Xlsrelb relbin relbinb pgmok slrelb slrelbb vdd 0 squef_ls
+Xpor vddc pgmok pgmokb vdd 0 squef_por
+Xlswwl0 wwl0in wwl0inb pgmok pgmokb wwlen0 wwlenb0 vdd 0 squef_ls
+Xlswwl1 wwl1in wwl1inb pgmok pgmokb wwlen1 wwlenb1 vdd 0 squef_ls
+Xlshdr hdrin hdrinb pgmok pgmokb hdren hdrenb vdd 0 squef_ls
+Xlssla slain slainb pgmok pgmokb slena slenba vdd 0 squef_ls
+Xlsrela relain relainb pgmok pgmokb slrela slrelba vdd 0 squef_ls
+Xlsslb slbin slbinb pgmok pgmokb slenb slenbb vdd 0 squef_ls
+Xlsrelb relbin relbinb pgmok pgmokb slrelb slrelbb vdd 0 squef_ls
 
 * program header and its gate buffer, as placed in the array
 XMH1 hgb hdrenb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as in the array

@@ -26,6 +26,33 @@ itl4 did not help. The stops name no node, or a node resting at 0 V (RWLEN0, DQ0
 Newton step that fails once on the fast edges of the flip-flops' regeneration and then cannot recover
 as the step shrinks.
 
+## Settings that keep the time points
+
+A second round kept Gear, xtrtol 3 and the time step control, and changed only how each time point
+is solved, so that the time points stay as they were. Each was run by hand on the read at tt, 125 C,
+3.3 V with the machine otherwise idle (ngspice `rusage`).
+
+| setting | iterations | accepted, rejected | run | DOUT, access |
+|---|---|---|---|---|
+| Sparse, as before | 4,979 in the transient | 1,056, 298 | 68.8 s | 0xA5 and 0x5A, 48.232 ns |
+| KLU | 4,979 | 1,056, 298 | 47.8 s | the same, 48.232 ns |
+| KLU, source stepping for the operating point | 4,976 | 1,057, 296 | 44.9 s | the same, 48.232 ns |
+| KLU, the sequencer's 39 output buffers as 1.2 kOhm Thevenin sources | 4,677 | 1,013, 265 | 39.1 s | the same, 48.183 ns |
+| itl4 20 or 40 (Sparse) | 4,979 | 1,056, 298 | 69 s | the same |
+| xtrtol 7 (Sparse) | 4,258 | 836, 208 | 60.0 s | the same, 48.227 ns |
+| xtrtol 7 with source stepping (Sparse) | stopped after 658 points | | | |
+
+KLU factors the 11,818 equations in 3.0 s instead of 10.2 s and loads them faster, with the same
+iterations to the last one. A larger itl4 changes nothing, so the rejected points are rejected by
+the truncation error and not by Newton. Source stepping alone finds the operating point in 118
+iterations instead of 557 at tt, but at ss, -40 C and 2.7 V it fails and the run stops, so the plain
+Newton start and dynamic gmin stepping stay (about 2.5 s of a run). A gmin step factor of 30 or 100
+took more iterations than the default 10. The benches now run KLU, and the sequencer's outputs are drawn as the
+Thevenin equivalent of their kit buffers (README, Benches). Against the last CI run, the read at ss,
+-40 C, 2.7 V gave 48.887 ns against 49.002 ns, the verify at ss, -40 C, 3.6 V the same three
+verdicts, the program at ss, 125 C, 3.6 V 21.92 mA and 28.38 uA against 21.95 mA and 28.39 uA, and
+the macro at tt 0 errors.
+
 ## State
 
 Every faster setting turned up new stops, while the present one (Gear, xtrtol 3, Sparse) stopped in
