@@ -43,10 +43,9 @@ va4 a4_source 0 0
 * cannot read parameters.
 .control
 set num_threads=1
-* Set the truncation tolerance to 5, because ngspice lowers it to 1 once XSPICE devices are present,
-* which doubles the time points. At 5 a read at tt, 125 C, 3.3 V takes 14% fewer time points than at
-* 3, with the same DOUT and an access time 0.002 ns apart.
-set xtrtol=5
+* Keep the truncation tolerance at 3, because ngspice lowers it to 1 once XSPICE devices are present
+* and so doubles the time points. At 5, ten of 140 reads stopped a few ns after SAEN.
+set xtrtol=3
 save i(vvdd)
 run
 meas tran iavg avg i(vvdd) from=172n to=372n

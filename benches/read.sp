@@ -1,5 +1,10 @@
 SQUEF read bench
 
+* A 1 GOhm shunt on every node, instead of the common 1 TOhm, keeps the Newton steps of the
+* flip-flops' regeneration from failing at every step size ('timestep too small'). It draws a few
+* nA a node, far below every current in a read, and this bench judges bits and times, not currents.
+.option rshunt=1e9
+
 * Fuse states. Rows 1 and 2 hold 0xA5 and 0x5A as 5 kOhm (1) and 100 Ohm (0) fuses, rows 0 and 3
 * are intact. No fuse blows.
 .param fuse_r0c0=100 fuse_r0c1=100 fuse_r0c2=100 fuse_r0c3=100 fuse_r0c4=100 fuse_r0c5=100 fuse_r0c6=100 fuse_r0c7=100

@@ -1,5 +1,10 @@
 SQUEF program-verify bench
 
+* A 1 GOhm shunt on every node, instead of the common 1 TOhm, keeps the Newton steps of the
+* flip-flops' regeneration from failing at every step size ('timestep too small'). It draws a few
+* nA a node, far below every current in a read, and this bench judges bits and times, not currents.
+.option rshunt=1e9
+
 * Fuse states. Row 2 holds 0xA4 as 9 kOhm fuses (1) and 100 Ohm (0). Row 1 holds the same 9 kOhm
 * fuses and r1c0 at 3 kOhm, a fuse that is not blown far enough, so it reads 0xA5 at the read tap
 * and 0xA4 at the verify tap. Rows 0 and 3 are intact. No fuse blows.

@@ -123,13 +123,26 @@ def row(devices, x, kind, rail):
     return x - 1.2
 
 
+# The StrongARM's and the latch's inner nets take the lowest tracks, so that their stubs stay short;
+# on the upper tracks each stub crossed some thirty others and SA0 carried 47 fF. The two sides
+# mirror about a VSS track, so SA0 and SA1 see the same neighbours and no coupling to each other,
+# and both tracks of a pair span the same length.
+FIRST_TRACKS = ["P0", "SA0", "VSS", "SA1", "P1", "S0B", "S1B", "TAIL", "FIREB", "NQ", "NQB", "Q", "QB"]
+PAIRS = [("SA0", "SA1"), ("P0", "P1"), ("S0B", "S1B"), ("NQ", "NQB")]
+
+
 def route(channel, spacing=0.6):
     """One Metal3 track per net in the channel above the devices, joined to each stub."""
     ys = {}
-    for index, net in enumerate(sorted(tracks)):
+    order = [net for net in FIRST_TRACKS if net in tracks]
+    order += sorted(net for net in tracks if net not in FIRST_TRACKS)
+    partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
+    for index, net in enumerate(order):
         y = channel + index * spacing
         ys[net] = y
         xs = [x for x, _, _ in tracks[net]]
+        if net in partner:
+            xs += [x for x, _, _ in tracks[partner[net]]]
         box("Metal3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
         for x, start, metal in tracks[net]:
             box(metal, x - 0.1, min(start, y) - 0.145, x + 0.1, max(start, y) + 0.145)
