@@ -6,9 +6,9 @@ SQUEF drawn column bench
 
 * Go straight to gmin stepping for the operating point, as the block benches do, since a plain
 * Newton pass can overflow the fuse model's timer. Loosen abstol and vntol tenfold, because at fs,
-* -40 C and 2.7 V the run stopped with 'timestep too small' on PCG a few ns after SAEN rose. A
-* 1 GOhm shunt on every node, instead of the common 1 TOhm, does the same for the drawn column whose
-* latch nets take the lowest tracks (tt, -40 C, 3.3 V had stopped on PCG); it draws a few nA a node.
+* -40 C and 2.7 V the run stopped with 'timestep too small' on PCG a few ns after SAEN rose. With
+* the latch nets on the lowest tracks the run at tt, -40 C, 3.3 V stopped the same way, and finished
+* with a 1 GOhm node shunt instead of the common 1 TOhm, which draws a few nA a node.
 .option noopiter abstol=1e-11 vntol=1e-5 rshunt=1e9
 .include ../ip/squef_sff.sp
 .include ../ip/squef_bit.sp

@@ -44,7 +44,7 @@ va4 a4_source 0 0
 .control
 set num_threads=1
 * Keep the truncation tolerance at 3, because ngspice lowers it to 1 once XSPICE devices are present
-* and so doubles the time points. At 5, ten of 140 reads stopped a few ns after SAEN.
+* and so doubles the time points. At 5 some reads stopped a few ns after SAEN.
 set xtrtol=3
 save i(vvdd)
 run

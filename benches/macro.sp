@@ -1,10 +1,5 @@
 SQUEF whole-macro sequence
 
-* A 1 GOhm shunt on every node, instead of the common 1 TOhm, keeps the Newton steps of the
-* flip-flops' regeneration from failing at every step size ('timestep too small'). It draws a few
-* nA a node, far below every current in a read, and this bench judges bits and times, not currents.
-.option rshunt=1e9
-
 * Fuse states. Every fuse is intact (100 Ohm). Once programmed, r1c0 blows to 9 kOhm and r1c5 only
 * to 3 kOhm, which reads 1 but must fail the verify.
 .param fuse_r0c0=100 fuse_r0c1=100 fuse_r0c2=100 fuse_r0c3=100 fuse_r0c4=100 fuse_r0c5=100 fuse_r0c6=100 fuse_r0c7=100
@@ -55,7 +50,7 @@ va4 a4_source 0 0
 .control
 set num_threads=1
 * Keep the truncation tolerance at 3, because ngspice lowers it to 1 once XSPICE devices are present
-* and so doubles the time points. At 5, ten of 140 reads stopped a few ns after SAEN.
+* and so doubles the time points. At 5 some reads stopped a few ns after SAEN.
 set xtrtol=3
 save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) @b.xdut.xarray.xf_r1c0.bstate[i] @b.xdut.xarray.xf_r1c5.bstate[i]
 run

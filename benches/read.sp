@@ -1,10 +1,5 @@
 SQUEF read bench
 
-* A 1 GOhm shunt on every node, instead of the common 1 TOhm, keeps the Newton steps of the
-* flip-flops' regeneration from failing at every step size ('timestep too small'). It draws a few
-* nA a node, far below every current in a read, and this bench judges bits and times, not currents.
-.option rshunt=1e9
-
 * Fuse states. Rows 1 and 2 hold 0xA5 and 0x5A as 5 kOhm (1) and 100 Ohm (0) fuses, rows 0 and 3
 * are intact. No fuse blows.
 .param fuse_r0c0=100 fuse_r0c1=100 fuse_r0c2=100 fuse_r0c3=100 fuse_r0c4=100 fuse_r0c5=100 fuse_r0c6=100 fuse_r0c7=100
@@ -49,10 +44,9 @@ vdin din_source 0 0
 
 .control
 set num_threads=1
-* Set the truncation tolerance to 5, because ngspice lowers it to 1 once XSPICE devices are present,
-* which doubles the time points. At 5 a read at tt, 125 C, 3.3 V takes 14% fewer time points than at
-* 3, with the same DOUT and an access time 0.002 ns apart.
-set xtrtol=5
+* Keep the truncation tolerance at 3, because ngspice lowers it to 1 once XSPICE devices are present
+* and so doubles the time points. At 5 some reads stopped a few ns after SAEN.
+set xtrtol=3
 save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 run
 set wr_singlescale

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone,
 by working concrete cases through it by hand. A second reading of the plan added the power-up case
-(row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, and the crossings and the CI run after them added rows 26 and 27. Each finding is listed with its failing case, its severity, the fix that the
+(row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, the crossings and the CI run after them added rows 26 and 27, and
+the work on CI's time added rows 28 and 29. Each finding is listed with its failing case, its severity, the fix that the
 design carries, and the test or run that covers it in this repository. A run named as ``bench`` at a
 corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them. Figures given as
 "in the runs made while designing" come from single ``signoff sim`` runs on the schematic; the
@@ -235,3 +236,20 @@ README gives the CI run's figures.
        runs; larger hold capacitors or a smaller input pair are the mend (see the held-difference
        failure note).
      - ``verify`` rows at ss and fs, -40 C, on the extracted column.
+   * - 28
+     - With the sequencer's kit buffers drawn as Thevenin sources, the macro's 38 control inputs had
+       no capacitance at all, and the schematic had no wire load on the control bus. Reads then
+       stopped in ngspice ('timestep too small') while the flip-flops regenerated, one of 140 runs,
+       and ten of 140 with a truncation tolerance of 5.
+     - CI (a run that stops gives no figure)
+     - A 15 fF wire estimate on each control input in ``squef_top``, and a truncation tolerance of 3
+       in every bench. The stops are not understood (see the note on the reads' solver stops).
+     - Every run of the ``read``, ``verify``, ``macro`` and ``column`` benches in CI.
+   * - 29
+     - In the drawn column the StrongARM's latch nets SA0 and SA1 carried 47 fF of wiring each,
+       because their stubs climbed to tracks near the top of the routing channel. The drawn flip-flop decided about 4 ns later than a schematic one (tt,
+       -40 C, 2.7 V).
+     - slows the drawn column's decision
+     - The latch and input-pair nets take the lowest tracks, mirrored about a VSS track, with both
+       tracks of a pair the same length: SA0 and SA1 carry 30 and 32 fF.
+     - ``squef_core.toml`` (DRC, LVS, the column row) and the whole-macro rows on the extraction.

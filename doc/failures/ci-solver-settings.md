@@ -23,8 +23,8 @@ Single runs of the stopped point at ss, -40 C and 3.6 V passed or stopped with n
 Gear at xtrtol 3 or 7 passed, Sparse with trapezoidal steps at 7 passed, KLU with trapezoidal steps
 at 7 stopped, and the same with vntol 10 uV and abstol 10 pA, or with reltol 3e-4, passed. A larger
 itl4 did not help. The stops name no node, or a node resting at 0 V (RWLEN0, DQ0), which suggests a
-Newton step that fails once on the fast edges of the flip-flops' regeneration and then cannot recover
-as the step shrinks.
+Newton step that fails once on the fast edges of the flip-flops' regeneration and then cannot
+recover as the step shrinks.
 
 ## Settings that keep the time points
 
@@ -47,17 +47,31 @@ iterations to the last one. A larger itl4 changes nothing, so the rejected point
 the truncation error and not by Newton. Source stepping alone finds the operating point in 118
 iterations instead of 557 at tt, but at ss, -40 C and 2.7 V it fails and the run stops, so the plain
 Newton start and dynamic gmin stepping stay (about 2.5 s of a run). A gmin step factor of 30 or 100
-took more iterations than the default 10. The benches now run KLU, and the sequencer's outputs are drawn as the
-Thevenin equivalent of their kit buffers (README, Benches). Against the last CI run, the read at ss,
--40 C, 2.7 V gave 48.887 ns against 49.002 ns, the verify at ss, -40 C, 3.6 V the same three
-verdicts, the program at ss, 125 C, 3.6 V 21.92 mA and 28.38 uA against 21.95 mA and 28.39 uA, and
-the macro at tt 0 errors.
+took more iterations than the default 10. The benches now run KLU, and the sequencer's outputs are
+drawn as the Thevenin equivalent of their kit buffers (README, Benches). Against the last CI run,
+the read at ss, -40 C, 2.7 V gave 48.887 ns against 49.002 ns, the verify at ss, -40 C, 3.6 V the
+same three verdicts, the program at ss, 125 C, 3.6 V 21.92 mA and 28.38 uA against 21.95 mA and
+28.39 uA, and the macro at tt 0 errors.
+
+## Fewer transistors and a looser truncation tolerance
+
+The power-on detector now drives one PGMOKB for all 38 shifters, which drops each shifter's own OK
+inverter, and the compare takes PD's complement from the PD shifters instead of inverting PD again.
+A whole-macro run has 1,460 transistors instead of 1,552.
+
+In the local CI run of commit 59fb47f, with these and a truncation tolerance of 5 in the read,
+verify, macro and current benches, `.ci/run` took 27.3 minutes, with a read at 41 s and a verify at
+77 s on average (8 runs sharing 8 cores). Ten of 140 reads and the macro bench at fs stopped, each a
+few ns after SAEN or, in the macro bench, during a blow. A 1 GOhm node shunt let the four stopped
+reads that were rerun finish (see the note on the reads' solver stops). The macro and current
+benches went back to 3. A cap of 1 ns or 5 ns on the step changed the read's time points by less
+than 4%.
 
 ## State
 
-Every faster setting turned up new stops, while the present one (Gear, xtrtol 3, Sparse) stopped in
-one of the 140 read runs of the last CI run (mismatch sample 27). The benches keep it, so CI stays at about 51 minutes,
-above the 30-minute aim. The levers that remain are a read bench that forces its own time points
-across each sense edge (breakpoints every 10 ps for 5 ns let the stopped mismatch sample finish, at
-three times the run time, so they would need to be far sparser) and fewer transistors in a whole-macro
-run.
+In the run of commit 4246215, with a 1 GOhm node shunt and a tolerance of 5 in the read and verify
+benches, ten of 140 reads stopped again (see the note on the reads' solver stops). Every bench that
+sets the tolerance now sets 3, the program bench included (at ss, 125 C, 3.6 V it gave 21.92 mA and
+28.63 uA against 21.92 mA and 28.38 uA with ngspice's 1, in 58 s instead of 76 s). The benches run
+KLU and the Thevenin sources for the sequencer's outputs. The README gives the CI run that is the
+record, with its time and bench times.
