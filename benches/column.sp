@@ -7,9 +7,10 @@ SQUEF drawn column bench
 * Go straight to gmin stepping for the operating point, as the block benches do, since a plain
 * Newton pass can overflow the fuse model's timer. Loosen abstol and vntol tenfold, because at fs,
 * -40 C and 2.7 V the run stopped with 'timestep too small' on PCG a few ns after SAEN rose. With
-* the latch nets on the lowest tracks the run at tt, -40 C, 3.3 V stopped the same way, and finished
-* with a 1 GOhm node shunt instead of the common 1 TOhm, which draws a few nA a node.
-.option noopiter abstol=1e-11 vntol=1e-5 rshunt=1e9
+* the latch nets on the lowest tracks, tt and ff at -40 C and 3.3 V stopped the same way, and every
+* point finished with a 1 GOhm node shunt instead of the common 1 TOhm (a few nA a node) and reltol
+* halved to 5e-4.
+.option noopiter abstol=1e-11 vntol=1e-5 rshunt=1e9 reltol=5e-4
 .include ../ip/squef_sff.sp
 .include ../ip/squef_bit.sp
 .include ../ip/squef_fuse.sp

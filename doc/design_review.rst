@@ -162,13 +162,13 @@ README gives the CI run's figures.
    * - 19
      - The whole sign-off took 46 minutes on 8 cores.
      - risks the CI time
-     - Two reads with opposite latch starts, shorter preambles, a two-bit ``macro`` sequence, fewer
-       time points (xtrtol 3, a 2 ns step cap).
-     - The README's bench times and CI's total (52 minutes in the local run of commit 3cdab2d).
-       The 30-minute aim is not met: KLU, trapezoidal
-       steps, xtrtol 7 and looser vntol each cut a read's time by up to 45%, but stopped several
-       reads of a 40-point sweep a few ns after SAEN, so none is used (see the note on faster solver
-       settings).
+     - Two reads with opposite latch starts, shorter preambles, a two-bit ``macro`` sequence, KLU,
+       the sequencer's output buffers drawn as their Thevenin equivalent, 92 fewer transistors in
+       the shifters and the compare, and a truncation tolerance of 3 in every bench that sets one.
+     - The README's bench times and CI's total: 31 minutes in the local run of commit dc12415,
+       against 52 minutes in the run of commit 3cdab2d. The 30-minute aim is not met. A tolerance
+       of 5 took 27 minutes but stopped ten of 140 reads (see the notes on faster solver settings
+       and on the reads' solver stops).
    * - 20
      - RSTn low during a program pulse cleared every control at once, and the header turned off
        faster than the SL pull-up, so VPGM collapsed through the selected fuse (286 uA in unselected

@@ -30,7 +30,7 @@ xstrap1 SL0 SL1 Rparasitic r=0.75
 xstrap2 SL1 SL2 Rparasitic r=0.75
 xstrap3 SL2 SL3 Rparasitic r=0.75
 xpulldown SLD VDD VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; the SL driver's pull-down
-xwire BL VSS cap_cmim w=6.3u l=6.3u ; 60 fF, the drawn bit-line wiring
+xwire BL VSS cap_cmim w=6.7u l=6.7u ; 68 fF, the drawn bit-line wiring
 
 * compare input on Q, one inverter and one leg
 xcmpinvn QB Q VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in squef_cmp

@@ -30,10 +30,11 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 ## Results
 
-Every figure below comes from the local `.ci/run` of commit 3cdab2d on a clean clone (2026-12-24),
-which exited 0 after 52 minutes with `squef.toml` OPEN on the power-up row alone and
-`squef_core.toml` SIGNOFF PASS. The same check of commit 70143c7, which changes only docs, took
-44 minutes with the same verdicts. The whole-macro benches simulate every analog block as transistors, with estimated wire
+Every figure below comes from the local `.ci/run` of commit dc12415 on a clean clone (2026-12-24),
+which took 31 minutes. There `squef.toml` ended OPEN on the power-up row alone. `squef_core.toml`
+failed on one column run that stopped in ngspice, which the next commit mends in the column bench's
+solver options; its `signoff run` then passed every check (see Bench times for the CI run of the
+last commit). The whole-macro benches simulate every analog block as transistors, with estimated wire
 loads and the sequencer co-simulated in Icarus. Column 0 (`squef_core`: four cells, their sense
 flip-flop and the VREF generator) is drawn, and every whole-macro run simulates its extraction
 (capacitance only) with the other seven columns as schematic. The datasheet is
@@ -44,22 +45,22 @@ flip-flop and the VREF generator) is drawn, and every whole-macro run simulates 
 | function_tt, function | `macro.errors`, program 0x21, verify, read | 0 bits | 0 | every corner | met, extracted column |
 | read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
 | verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
-| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 52.64 ns (least 43.85) | ss, 2.7 V, 125 C | met, extracted column |
+| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 50.56 ns (least 43.10) | ss, 2.7 V, 125 C | met, extracted column |
 | column (`squef_core.toml`) | `column.errors`, the drawn column alone | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column (SIGNOFF PASS, with DRC 0 and LVS match) |
-| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.95 mA (28.82 cold) | ss, 3.6 V, 125 C | met, schematic |
-| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 29.57 uA | ss, 3.6 V, -40 C | met, schematic |
-| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 36.68 uA | ff, 3.6 V, -40 C | met, schematic |
-| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 29.57 uA | ss, 3.6 V, -40 C | met, schematic |
+| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.92 mA (28.82 cold) | ss, 3.6 V, 125 C | met, schematic |
+| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 28.89 uA | ss, 3.6 V, -40 C | met, schematic |
+| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 36.03 uA | ff, 3.6 V, -40 C | met, schematic |
+| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 28.89 uA | ss, 3.6 V, -40 C | met, schematic |
 | mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extracted column |
 | mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met, schematic |
-| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 38.5 mV | tt, 2.7 V, 125 C | met, schematic |
-| read_current | `current.iavg_ma` | at most 2.5 mA | 0.823 mA | tt, 3.3 V, 27 C | met, extracted column |
-| standby | `standby.istby_ua` | at most 2 uA | 0.537 uA | ff, 3.6 V, 125 C | met, schematic |
-| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.323 uA | ff, 3.6 V, 125 C | met, schematic |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.498 uA in the 3 of 6 runs that finish | ff, ss, sf at 3.6 V, -40 and 125 C | open: ff at -40 C and sf at -40 and 125 C stop in ngspice |
+| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 33.6 mV | tt, 2.7 V, 125 C | met, schematic |
+| read_current | `current.iavg_ma` | at most 2.5 mA | 0.826 mA | tt, 3.3 V, 27 C | met, extracted column |
+| standby | `standby.istby_ua` | at most 2 uA | 0.524 uA | ff, 3.6 V, 125 C | met, schematic |
+| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.315 uA | ff, 3.6 V, 125 C | met, schematic |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.385 uA in the 3 of 6 runs that finish (sf, 125 C) | ff, ss, sf at 3.6 V, -40 and 125 C | open: the three runs at -40 C stop in ngspice |
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extracted column |
-| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 52.64 ns; 5 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
+| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 50.56 ns; 1 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
 | model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 1.338% | ss | met, model against the schematic's transistors |
 | model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.330 and 5.005 kOhm | sf | met, schematic |
 | logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met |
@@ -67,7 +68,7 @@ flip-flop and the VREF generator) is drawn, and every whole-macro run simulates 
 
 The datasheet's tables are generated from the same run's values.
 
-The whole-macro runs include the extraction of `squef_core` (614 wiring capacitors) with every other
+The whole-macro runs include the extraction of `squef_core` (630 wiring capacitors) with every other
 block as schematic, so the rows on the read path are marked "extracted column". signoff's table
 calls these rows "met on the schematic", because most of the macro is schematic. The program,
 standby and power-up figures involve no part of the column's read path and are marked schematic,
@@ -92,7 +93,7 @@ designing, and from the crossings record.
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
 wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
-`doc/crossings.md` (its run of 2026-12-24 00:41 UTC). The SL driver's second DC state in a read, a miss of an earlier run, is mended:
+`doc/crossings.md` (its run of 2026-12-24 07:16 UTC). The SL driver's second DC state in a read, a miss of an earlier run, is mended:
 the bit-line loads' gate now holds the SL pull-down on during every read, and the read path is 70.6
 to 115.2 ohm against 150 ohm. The VREF read tap is still 1.25% short of its final value at SAEN at ff
 with wcs passives, against 1%, and is listed in `signoff/pending`. A smaller VREF decoupling
@@ -107,12 +108,14 @@ read-tap settling and held-difference failure notes).
 and `make layout` writes `build/gds/squef_core.gds`. The picture is generated from it by
 `layout/plot_core.py` (`make layout-picture`). The four cells sit on the left on the bit-line trunk
 beside the VSSB trunk. The flip-flop and VREF transistors form one row below a Metal3 routing
-channel, the resistor row lies above the channel and the MIM capacitors over it.
+channel, the resistor row lies above the channel and the MIM capacitors over it. The StrongARM's
+latch and input-pair nets take the lowest tracks of the channel, mirrored about a VSS track, so that
+SA0 and SA1 carry 30 and 32 fF of wiring instead of 47 fF each.
 
 | item | value |
 |---|---|
 | area, `squef_core.area_um2` | 18174 um2 (169.0 um by 107.5 um) |
-| drawn BL wiring, from the extraction | 60.4 fF, also used as the BL estimate of the seven schematic columns |
+| drawn BL wiring, from the extraction | 67.9 fF, also used as the BL estimate of the seven schematic columns |
 | DRC (kit's KLayout deck) and LVS (Magic and Netgen) | 0 errors and a match in `signoff/squef_core.toml` |
 
 The eight BL-load units and the twelve VREF-string units are one row of identical rppd units in one
@@ -162,32 +165,32 @@ lets SL down, and commands in that time are ignored.
 
 ## Bench times
 
-Each figure is the mean wall time of one run in the local `.ci/run` of commit 3cdab2d on a clean
+Each figure is the mean wall time of one run in the local `.ci/run` of commit dc12415 on a clean
 clone (2026-12-24), taken from the run folders' file times, with eight runs sharing eight cores. The
-`squef.toml` spec check took 2,833 s and its three faults 195 s, `squef_core.toml` about 1.5
-minutes, and the whole `.ci/run` 52 minutes (user time 5.9 hours), against an aim of 30 minutes. The
-aim is not met. A profile of one read (in the note on faster solver settings) puts about two thirds
-of a run in evaluating some 1,550 PSP transistors at each Newton iteration; the faster solver
-settings tried there each stopped some reads.
+`squef.toml` spec check took 1,641 s and its three faults 142 s, `squef_core.toml` about 1.5
+minutes, and the whole `.ci/run` 31.3 minutes (user time 3.8 hours), against an aim of 30 minutes.
+The aim is not met. About two thirds of a whole-macro run is spent evaluating its 1,460 PSP
+transistors, and the faster solver settings that were tried stopped some reads (see the notes on
+faster solver settings and on the reads' solver stops).
 
 | bench | runs | seconds a run |
 |---|---|---|
-| `read` (the read row and the 2.5 V stretch) | 40 | 105 |
-| `read` (the 100 mismatch samples) | 100 | 79 |
-| `verify` | 30 | 189 |
-| `macro` | 5 | 290 |
-| `program` (with the fast-corner and abort rows) | 8 | 123 |
-| `current` | 1 | 94 |
-| `standby` | 1 | 58 |
-| `coreoff` | 1 | 42 |
-| `powerup` (stopped runs included) | 6 | 137 |
-| `sffv` | 100 | 8 |
-| `por_mc` | 100 | 2 |
+| `read` (the read row and the 2.5 V stretch) | 40 | 52 |
+| `read` (the 100 mismatch samples) | 100 | 49 |
+| `verify` | 30 | 95 |
+| `macro` | 5 | 143 |
+| `program` (with the fast-corner and abort rows) | 8 | 66 |
+| `current` | 1 | 59 |
+| `standby` | 1 | 36 |
+| `coreoff` | 1 | 27 |
+| `powerup` (stopped runs included) | 6 | 112 |
+| `sffv` | 100 | 7 |
+| `por_mc` | 100 | 1.3 |
 | `por` | 1 | 1 |
-| `model` (command) | 5 | about 60 |
-| `logic` (command) | 1 | 2 |
-| `flow` (command, three threads) | 1 | about 90 |
-| `column` (`squef_core.toml`) | 30 | 18 |
+| `model` (command) | 5 | 55 |
+| `logic` (command) | 1 | 0.4 |
+| `flow` (command, three threads) | 1 | 104 |
+| `column` (`squef_core.toml`) | 30 | 20 |
 
 ## Repository
 

@@ -75,3 +75,13 @@ stops moved. Three runs finish, with at most 0.498 uA in any fuse:
 Every stop still falls near the detector's release, on a net the sequencer drives, and the runs
 that move between finishing and stopping with small circuit changes suggest that the trouble lies in
 the numerics of that release. No run that finishes shows a fuse current above 0.5 uA.
+
+In the local `.ci/run` of commit dc12415, with one PGMOKB from the detector for every shifter and
+the control bus's wire loads, the three runs at -40 C stop and the three at 125 C finish, with at
+most 0.385 uA in any fuse:
+
+| corner, 3.6 V | -40 C | 125 C |
+|---|---|---|
+| ss | stops at 1.008 ms (rwlen2) | 0.355 uA |
+| ff | stops at 0.935 ms (slen0) | 0.142 uA |
+| sf | stops at 1.001 ms (rwlen1) | 0.385 uA |
