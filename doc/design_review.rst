@@ -165,10 +165,11 @@ README gives the CI run's figures.
      - Two reads with opposite latch starts, shorter preambles, a two-bit ``macro`` sequence, KLU,
        the sequencer's output buffers drawn as their Thevenin equivalent, 92 fewer transistors in
        the shifters and the compare, and a truncation tolerance of 3 in every bench that sets one.
-     - The README's bench times and CI's total: 31 minutes in the local run of commit dc12415,
-       against 52 minutes in the run of commit 3cdab2d. The 30-minute aim is not met. A tolerance
-       of 5 took 27 minutes but stopped ten of 140 reads (see the notes on faster solver settings
-       and on the reads' solver stops).
+     - The README's bench times and CI's total: 29.4 minutes in the local run of commit 8adf797,
+       against 52 minutes in the run of commit 3cdab2d. The margin is thin, since the run of commit
+       dc12415, with nearly the same work, took 31.3 minutes. A tolerance of 5 took 27 minutes but
+       stopped ten of 140 reads (see the notes on faster solver settings and on the reads' solver
+       stops).
    * - 20
      - RSTn low during a program pulse cleared every control at once, and the header turned off
        faster than the SL pull-up, so VPGM collapsed through the selected fuse (286 uA in unselected

@@ -30,11 +30,9 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 ## Results
 
-Every figure below comes from the local `.ci/run` of commit dc12415 on a clean clone (2026-12-24),
-which took 31 minutes. There `squef.toml` ended OPEN on the power-up row alone. `squef_core.toml`
-failed on one column run that stopped in ngspice, which the next commit mends in the column bench's
-solver options; its `signoff run` then passed every check (see Bench times for the CI run of the
-last commit). The whole-macro benches simulate every analog block as transistors, with estimated wire
+Every figure below comes from the local `.ci/run` of commit 8adf797 on a clean clone (2026-12-24),
+which exited 0 after 29.4 minutes with `squef.toml` OPEN on the power-up row alone and
+`squef_core.toml` SIGNOFF PASS. The whole-macro benches simulate every analog block as transistors, with estimated wire
 loads and the sequencer co-simulated in Icarus. Column 0 (`squef_core`: four cells, their sense
 flip-flop and the VREF generator) is drawn, and every whole-macro run simulates its extraction
 (capacitance only) with the other seven columns as schematic. The datasheet is
@@ -55,9 +53,9 @@ flip-flop and the VREF generator) is drawn, and every whole-macro run simulates 
 | mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met, schematic |
 | por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 33.6 mV | tt, 2.7 V, 125 C | met, schematic |
 | read_current | `current.iavg_ma` | at most 2.5 mA | 0.826 mA | tt, 3.3 V, 27 C | met, extracted column |
-| standby | `standby.istby_ua` | at most 2 uA | 0.524 uA | ff, 3.6 V, 125 C | met, schematic |
+| standby | `standby.istby_ua` | at most 2 uA | 0.523 uA | ff, 3.6 V, 125 C | met, schematic |
 | core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.315 uA | ff, 3.6 V, 125 C | met, schematic |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.385 uA in the 3 of 6 runs that finish (sf, 125 C) | ff, ss, sf at 3.6 V, -40 and 125 C | open: the three runs at -40 C stop in ngspice |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.493 uA in the 5 of 6 runs that finish (ss, -40 C) | ff, ss, sf at 3.6 V, -40 and 125 C | open: sf at -40 C stops in ngspice |
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extracted column |
 | access_50ns (stretch) | `read.access_ns` | at most 50 ns | 50.56 ns; 1 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
@@ -89,7 +87,7 @@ designing, and from the crossings record.
 | shifter delay, `ls` | 1.42 ns at sf, -40 C, VDDC 1.08 V, VDD 3.6 V; at most 2.16 ns at the crossings | sf, crossings |
 | selected fuse in one column, `prog_loop` | 24.1 to 29.9 mA at 3.6 V | crossings |
 | other fuses of a column with a fuse blown open, `prog_loop` | 29.6 uA (`prog_blown_next_ua`) | ss, -40 C |
-| power-on release, `por_mc` | 0.83 V (125 C) and 0.68 V (-40 C) at tt, at least 38.5 mV above every shifter's take-over level over 50 samples | tt, 2.7 V |
+| power-on release, `por_mc` | 0.83 V (125 C) and 0.68 V (-40 C) at tt, at least 33.6 mV above every shifter's take-over level over 50 samples | tt, 2.7 V |
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
 wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
@@ -165,32 +163,34 @@ lets SL down, and commands in that time are ignored.
 
 ## Bench times
 
-Each figure is the mean wall time of one run in the local `.ci/run` of commit dc12415 on a clean
+Each figure is the mean wall time of one run in the local `.ci/run` of commit 8adf797 on a clean
 clone (2026-12-24), taken from the run folders' file times, with eight runs sharing eight cores. The
-`squef.toml` spec check took 1,641 s and its three faults 142 s, `squef_core.toml` about 1.5
-minutes, and the whole `.ci/run` 31.3 minutes (user time 3.8 hours), against an aim of 30 minutes.
-The aim is not met. About two thirds of a whole-macro run is spent evaluating its 1,460 PSP
-transistors, and the faster solver settings that were tried stopped some reads (see the notes on
-faster solver settings and on the reads' solver stops).
+`squef.toml` spec check took 1,577 s and its three faults 112 s, `squef_core.toml` about 1.2
+minutes, and the whole `.ci/run` 29.4 minutes (user time 3.7 hours), against an aim of 30 minutes.
+The margin is thin: the run of commit dc12415, with the same benches but for the column bench's
+solver options and the schematic columns' bit-line estimate, took 31.3 minutes on the same machine.
+About two thirds of a whole-macro run is spent evaluating its 1,460 PSP transistors, and the faster
+solver settings that were tried stopped some reads (see the notes on faster solver settings and on
+the reads' solver stops).
 
 | bench | runs | seconds a run |
 |---|---|---|
-| `read` (the read row and the 2.5 V stretch) | 40 | 52 |
-| `read` (the 100 mismatch samples) | 100 | 49 |
-| `verify` | 30 | 95 |
-| `macro` | 5 | 143 |
-| `program` (with the fast-corner and abort rows) | 8 | 66 |
-| `current` | 1 | 59 |
-| `standby` | 1 | 36 |
-| `coreoff` | 1 | 27 |
-| `powerup` (stopped runs included) | 6 | 112 |
-| `sffv` | 100 | 7 |
+| `read` (the read row and the 2.5 V stretch) | 40 | 50 |
+| `read` (the 100 mismatch samples) | 100 | 48 |
+| `verify` | 30 | 85 |
+| `macro` | 5 | 139 |
+| `program` (with the fast-corner and abort rows) | 8 | 59 |
+| `current` | 1 | 68 |
+| `standby` | 1 | 44 |
+| `coreoff` | 1 | 21 |
+| `powerup` (the stopped run included) | 6 | 136 |
+| `sffv` | 100 | 6 |
 | `por_mc` | 100 | 1.3 |
-| `por` | 1 | 1 |
-| `model` (command) | 5 | 55 |
-| `logic` (command) | 1 | 0.4 |
-| `flow` (command, three threads) | 1 | 104 |
-| `column` (`squef_core.toml`) | 30 | 20 |
+| `por` | 1 | 2 |
+| `model` (command) | 5 | 57 |
+| `logic` (command) | 1 | 0.5 |
+| `flow` (command, three threads) | 1 | 98 |
+| `column` (`squef_core.toml`) | 30 | 15 |
 
 ## Repository
 

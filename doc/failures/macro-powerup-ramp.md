@@ -85,3 +85,13 @@ most 0.385 uA in any fuse:
 | ss | stops at 1.008 ms (rwlen2) | 0.355 uA |
 | ff | stops at 0.935 ms (slen0) | 0.142 uA |
 | sf | stops at 1.001 ms (rwlen1) | 0.385 uA |
+
+In the local `.ci/run` of commit 8adf797, with the schematic columns' bit-line estimate at 68 fF,
+five runs finish, with at most 0.493 uA in any fuse, and sf at -40 C stops at 1.002 ms on a node
+inside the kit buffer that drives RWLEN0:
+
+| corner, 3.6 V | -40 C | 125 C |
+|---|---|---|
+| ss | 0.493 uA | 0.356 uA |
+| ff | 0.287 uA | 0.142 uA |
+| sf | stops at 1.002 ms (xbuf_rwlen0.net1) | 0.386 uA |

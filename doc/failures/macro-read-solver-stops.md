@@ -36,10 +36,11 @@ state that the next Newton step cannot match, not a node of the circuit.
 ## Fix
 
 The 15 fF wire loads stay, since the schematic lacked them. The truncation tolerance stays at 3 in
-every bench that sets it: each rerun of a stopped read at 3 finished, and the CI runs at 3 stopped
-one read of 140 or none. The read, verify and macro benches keep the common 1 TOhm shunt. The drawn
-column's bench takes 1 GOhm, because with the latch nets on the lowest tracks its run at tt, -40 C,
-3.3 V stopped on PCG with 1 TOhm and finished with 1 GOhm.
+every bench that sets it. The stopped read at sf, -40 C, 3.6 V finished when rerun at 3, and the CI
+runs at 3 stopped one read of 140 (commit 70b28f9) or none (commits dc12415 and 8adf797). The read,
+verify and macro benches keep the common 1 TOhm shunt. The drawn column's bench takes 1 GOhm and a
+reltol of 5e-4, because with the latch nets on the lowest tracks its runs at tt and ff, -40 C,
+3.3 V stopped on PCG, and with both every point finished.
 
 ## State
 
