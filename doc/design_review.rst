@@ -248,9 +248,10 @@ README gives the CI run's figures.
      - Every run of the ``read``, ``verify``, ``macro`` and ``column`` benches in CI.
    * - 29
      - In the drawn column the StrongARM's latch nets SA0 and SA1 carried 47 fF of wiring each,
-       because their stubs climbed to tracks near the top of the routing channel. The drawn flip-flop decided about 4 ns later than a schematic one (tt,
-       -40 C, 2.7 V).
+       because their stubs climbed to tracks near the top of the routing channel. The drawn
+       flip-flop decided about 4 ns later than a schematic one (tt, -40 C, 2.7 V).
      - slows the drawn column's decision
      - The latch and input-pair nets take the lowest tracks, mirrored about a VSS track, with both
        tracks of a pair the same length: SA0 and SA1 carry 30 and 32 fF.
-     - ``squef_core.toml`` (DRC, LVS, the column row) and the whole-macro rows on the extraction.
+     - ``squef_core.toml`` (DRC, LVS, the column row) and the whole-macro rows on the extraction
+       (see the latch-wiring failure note).

@@ -32,7 +32,8 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 Every figure below comes from the local `.ci/run` of commit 8adf797 on a clean clone (2026-12-24),
 which exited 0 after 29.4 minutes with `squef.toml` OPEN on the power-up row alone and
-`squef_core.toml` SIGNOFF PASS. The whole-macro benches simulate every analog block as transistors, with estimated wire
+`squef_core.toml` SIGNOFF PASS. The same check of commit 921ac8f, which changes only docs, took
+28.5 minutes with the same verdicts and the same figures. The whole-macro benches simulate every analog block as transistors, with estimated wire
 loads and the sequencer co-simulated in Icarus. Column 0 (`squef_core`: four cells, their sense
 flip-flop and the VREF generator) is drawn, and every whole-macro run simulates its extraction
 (capacitance only) with the other seven columns as schematic. The datasheet is
