@@ -1,127 +1,16 @@
 # SQUEF drawn column
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from squef_draw import Sheet  # noqa: E402
 
 GDS = os.environ.get("SQUEF_GDS", "build/gds/squef_core.gds")
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("squef_core")
-
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "TGO": (44, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "DigiBnd": (16, 0), "DigiSub": (60, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
-CUTS = ["Via1", "Via2", "Via3", "Via4"]
-LABEL_PURPOSE = 25
-
-
-def layer(name):
-    return layout.layer(*LAYERS[name])
-
-
-def box(name, x1, y1, x2, y2):
-    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def label(metal, text, x, y):
-    number = LAYERS[metal][0]
-    top.shapes(layout.layer(number, LABEL_PURPOSE)).insert(pya.DText(text, x, y))
-
-
-def pcell(name, x, y, **params):
-    cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
-    return cell
-
-
-def cuts(cut, x1, y1, x2, y2, size=0.19, pitch=0.5):
-    """An array of cuts filling the box, centred."""
-    columns = max(1, int((x2 - x1 - size) / pitch) + 1)
-    rows = max(1, int((y2 - y1 - size) / pitch) + 1)
-    x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
-    y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
-    for i in range(columns):
-        for j in range(rows):
-            box(cut, x0 + i * pitch - size / 2, y0 + j * pitch - size / 2, x0 + i * pitch + size / 2, y0 + j * pitch + size / 2)
-    return columns * rows
-
-
-def stack(x, y, low, high, width=0.4, height=0.4):
-    """Vias from metal low to metal high at (x, y), with pads on every metal between."""
-    for index in range(low, high + 1):
-        box(METALS[index - 1], x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    for index in range(low, high):
-        cuts(CUTS[index - 1], x - width / 2 + 0.1, y - height / 2 + 0.1, x + width / 2 - 0.1, y + height / 2 - 0.1)
-
-
-def contact_row(x1, y1, x2, y2):
-    """Contacts along a diffusion or poly box, 0.4 um apart."""
-    return cuts("Cont", x1, y1, x2, y2, size=0.16, pitch=0.4)
-
-
-def tap(x1, x2, y, kind):
-    """A substrate (p) or well (n) tie, 0.5 um tall, with Metal1 over its contacts."""
-    box("Activ", x1, y - 0.25, x2, y + 0.25)
-    if kind == "p":
-        box("pSD", x1 - 0.03, y - 0.28, x2 + 0.03, y + 0.28)
-    contact_row(x1 + 0.07, y - 0.18, x2 - 0.07, y + 0.18)
-    box("Metal1", x1, y - 0.2, x2, y + 0.2)
-
-
-# Device rows: each pin of a device gets a Via1 and a vertical Metal2 stub to the Metal3 track of
-# its net above the row; strips tied to the row's supply drop in Metal1 to the tie below instead.
-tracks = {}
-
-
-def pin(net, x, y):
-    tracks.setdefault(net, []).append((x, y, "Metal2"))
-
-
-def drop(net, x, y):
-    """A Metal4 stub from above, landing on the net's track."""
-    tracks.setdefault(net, []).append((x, y, "Metal4"))
-
-
-def mos(kind, x, w, l, gates, strips, rail):
-    """One transistor in the row, Activ from y = 0; gates and strips name the nets from the left."""
-    fingers = len(gates)
-    name = "nmosHV" if kind == "n" else "pmosHV"
-    cell = pcell(name, x, 0, w=f"{w}u", l=f"{l}u", ng=fingers)
-    finger = w / fingers
-    pitch = l + 0.38
-    for index, net in enumerate(strips):
-        centre = x + 0.15 + index * pitch
-        if net == rail:
-            box("Metal1", centre - 0.08, -1.0, centre + 0.08, finger)
-            continue
-        box("Metal1", centre - 0.105, finger / 2 - 0.295, centre + 0.105, finger / 2 + 0.155)
-        box("Via1", centre - 0.095, finger / 2 - 0.095, centre + 0.095, finger / 2 + 0.095)
-        pin(net, centre, finger / 2)
-    for index, net in enumerate(gates):
-        left = x + 0.3 + 0.04 + index * pitch
-        centre = left + l / 2
-        box("GatPoly", left, finger, left + l, finger + 0.6)
-        box("Cont", centre - 0.08, finger + 0.3, centre + 0.08, finger + 0.46)
-        box("Metal1", centre - 0.105, finger + 0.225, centre + 0.105, finger + 0.675)
-        box("Via1", centre - 0.095, finger + 0.285, centre + 0.095, finger + 0.475)
-        pin(net, centre, finger + 0.38)
-    return x + 0.3 + fingers * pitch - 0.38 + 0.3 + 0.08
-
-
-def row(devices, x, kind, rail):
-    """Devices side by side with 1.2 um between their Activ, over one tie; returns the end."""
-    start = x
-    for w, l, gates, strips in devices:
-        x = mos(kind, x, w, l, gates, strips, rail) + 1.2
-    tap(start - 0.5, x - 0.7, -1.05, "n" if kind == "p" else "p")
-    return x - 1.2
-
+sheet = Sheet("squef_core")
+box, label, pcell, cuts, stack = sheet.box, sheet.label, sheet.pcell, sheet.cuts, sheet.stack
+contact_row, tap, drop, row = sheet.contact_row, sheet.tap, sheet.drop, sheet.row
+pin, tracks = sheet.pin, sheet.tracks
 
 # The StrongARM's and the latch's inner nets take the lowest tracks, so that their stubs stay short;
 # on the upper tracks each stub crossed some thirty others and SA0 carried 47 fF. The two sides
@@ -129,25 +18,6 @@ def row(devices, x, kind, rail):
 # and both tracks of a pair span the same length.
 FIRST_TRACKS = ["P0", "SA0", "VSS", "SA1", "P1", "S0B", "S1B", "TAIL", "FIREB", "NQ", "NQB", "Q", "QB"]
 PAIRS = [("SA0", "SA1"), ("P0", "P1"), ("S0B", "S1B"), ("NQ", "NQB")]
-
-
-def route(channel, spacing=0.6):
-    """One Metal3 track per net in the channel above the devices, joined to each stub."""
-    ys = {}
-    order = [net for net in FIRST_TRACKS if net in tracks]
-    order += sorted(net for net in tracks if net not in FIRST_TRACKS)
-    partner = {a: b for a, b in PAIRS} | {b: a for a, b in PAIRS}
-    for index, net in enumerate(order):
-        y = channel + index * spacing
-        ys[net] = y
-        xs = [x for x, _, _ in tracks[net]]
-        if net in partner:
-            xs += [x for x, _, _ in tracks[partner[net]]]
-        box("Metal3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
-        for x, start, metal in tracks[net]:
-            box(metal, x - 0.1, min(start, y) - 0.145, x + 0.1, max(start, y) + 0.145)
-            box("Via2" if metal == "Metal2" else "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    return ys
 
 
 # ---------------------------------------------------------------------------------------------
@@ -430,14 +300,10 @@ for column, (low, high) in enumerate((("GBL", "GREF"), ("GREF", "GBL"))):
 
 # ---------------------------------------------------------------------------------------------
 print(f"routing {len(tracks)} nets in the channel")
-ys = route(CHANNEL)
+ys = sheet.route(CHANNEL, FIRST_TRACKS, PAIRS)
 
 # Label the ports and the probed latch node on their tracks
-for net in ("PCG", "LOADB", "SAEN", "VSEL", "VSELB", "VREF", "Q", "DOUT"):
-    xs = [x for x, _, _ in tracks[net]]
-    label("Metal3", net, min(xs), ys[net])
+sheet.label_tracks(ys, ("PCG", "LOADB", "SAEN", "VSEL", "VSELB", "VREF", "Q", "DOUT"))
 label("Metal3", "xsense_qb", min(x for x, _, _ in tracks["QB"]), ys["QB"])
 
-os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
-layout.write(GDS)
-print(f"wrote {GDS}: {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+sheet.write(GDS)
