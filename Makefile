@@ -28,11 +28,15 @@ build/cosim/squef_seq_pgm10.vvp: $(RTL)
 # Drawn column, from the KLayout script with the kit's PCells
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-layout: build/gds/squef_core.gds
+# One script a drawn block, each writing build/gds/BLOCK.gds
+LAYOUT_SCRIPTS := $(filter-out layout/squef_draw.py,$(wildcard layout/squef_*.py))
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(LAYOUT_SCRIPTS))
 
-build/gds/squef_core.gds: layout/squef_core.py
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py layout/squef_draw.py
 	mkdir -p $(@D)
-	klayout -zz -r layout/squef_core.py
+	klayout -zz -r $<
 
 layout-picture: build/gds/squef_core.gds
 	klayout -zz -r layout/plot_core.py
