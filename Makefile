@@ -38,6 +38,8 @@ build/gds/%.gds: layout/%.py layout/squef_draw.py
 	mkdir -p $(@D)
 	klayout -zz -r $<
 
+build/gds/squef_col.gds: layout/squef_core.py
+
 layout-picture: build/gds/squef_core.gds
 	klayout -zz -r layout/plot_core.py
 
@@ -58,10 +60,23 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# Run every configuration in signoff/, then print the open items, whatever the verdicts.
+# Run every configuration in signoff/, then print the open items, whatever the verdicts. The
+# whole macro takes every core; the drawn blocks run one after another beside it on two, so that
+# their single-threaded DRC and LVS steps fill the cores that the macro's last runs leave idle.
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+
 test: cosim layout unit rtl-test
+	mkdir -p build/logs
 	status=0; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=$$?; done; \
+	$(SIGNOFF) run $(CONFIG) > build/logs/squef.log 2>&1 & macro=$$!; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run -j 2 $$config > build/logs/$$name.log 2>&1 || status=$$?; \
+	  cat build/logs/$$name.log; \
+	done; \
+	wait $$macro || status=$$?; \
+	echo "signoff run $(CONFIG)"; cat build/logs/squef.log; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

@@ -225,18 +225,18 @@ README gives the CI run's figures.
      - At ff with wcs resistors and capacitors, 3.6 V, 125 C, the VREF read tap was 1.25% short of its
        level when SAEN rose, against the 1% budget (crossings run).
      - risks read
-     - Open. A 0.30 pF decoupling capacitor met the budget, but exposed row 27 in the verify bench,
-       so the 0.39 pF capacitor stays (see the read-tap settling failure note).
-     - Block bench ``vref_settle`` at the crossings of ``make crossings`` (doc/crossings.md); listed
-       in ``signoff/pending``.
+     - The decoupling capacitor is 0.30 pF (14 by 14 um) in the schematic and the drawn column,
+       once row 27 was traced to a layout coupling that is gone (see the read-tap settling failure
+       note).
+     - Block bench ``vref_settle`` at the crossings of ``make crossings`` (doc/crossings.md).
    * - 27
      - At ss and fs, -40 C, 3.3 and 3.6 V the sense flip-flop's held difference of 0.34 V collapsed
        to a few mV as its tail fired, and with a 0.30 pF VREF capacitor a 3 kOhm fuse read 0.
      - risks verify (a false pass)
-     - Open. The 0.39 pF capacitor is kept, with which the verify rows were met in the earlier CI
-       runs; larger hold capacitors or a smaller input pair are the mend (see the held-difference
-       failure note).
-     - ``verify`` rows at ss and fs, -40 C, on the extracted column.
+     - The cause was 8.3 fF from FIREB to the bit-line hold node alone in the routing of that time,
+       which took about 0.3 V off GBL as the tail fired. The latch routing of row 29 removed it; the
+       hold capacitors and input pair are unchanged (see the held-difference failure note).
+     - ``sense_margin`` row and the ``verify`` rows at every corner, on the extracted column.
    * - 28
      - With the sequencer's kit buffers drawn as Thevenin sources, the macro's 38 control inputs had
        no capacitance at all, and the schematic had no wire load on the control bus. Reads then

@@ -28,7 +28,11 @@ XMH2 HGB HDRB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 * middle of a pulse lets SL down through its own driver before VPGM can collapse through the fuse.
 XMH3 HG HGB VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, off in about 100 ns, several times slower than any SL pull-up's gate
 XMH4 HG HGB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so VPGM rises slowly and kicks no released SL
-XMH VPGM HG VDD VDD sg13_hv_pmos w=800u l=0.4u ng=80 as=155p ad=152p ps=851u pd=830.4u ; 9 Ohm at ss 3.6 V 125 C for 22 mA
+XMH VPGMH HG VDD VDD sg13_hv_pmos w=800u l=0.4u ng=80 as=155p ad=152p ps=851u pd=830.4u ; 9 Ohm at ss 3.6 V 125 C for 22 mA
+
+* VPGM rail from the header in the middle of the SL-driver row to column 7 (estimate): 600 um of
+* 10 um TopMetal1
+xvpgm VPGMH VPGM Rparasitic r=1.1
 
 * word-line sense, high while any WWL is above an NMOS threshold
 XMW1 WLA1 WWL0 VDD VDD sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; four in series, light load
@@ -106,35 +110,37 @@ xsl6 SLEN6 SLENB6 REL6 RELB6 LOADB SLD6 VPGM VDD VSS squef_sldrv
 xsl7 SLEN7 SLENB7 REL7 RELB7 LOADB SLD7 VPGM VDD VSS squef_sldrv
 
 * SL straps, driver to row 3 (estimate, 0.75 Ohm a cell pitch)
-xstrap0_0 SLD0 SL0_0 Rparasitic r=0.75
+* The first link also carries the drawn wiring that the capacitance-only extractions leave out: 0.38
+* Ohm in the SL driver and 1.45 Ohm on the cell's side of the fuse, at typical sheet and cut values.
+xstrap0_0 SLD0 SL0_0 Rparasitic r=2.58
 xstrap0_1 SL0_0 SL0_1 Rparasitic r=0.75
 xstrap0_2 SL0_1 SL0_2 Rparasitic r=0.75
 xstrap0_3 SL0_2 SL0_3 Rparasitic r=0.75
-xstrap1_0 SLD1 SL1_0 Rparasitic r=0.75
+xstrap1_0 SLD1 SL1_0 Rparasitic r=2.58
 xstrap1_1 SL1_0 SL1_1 Rparasitic r=0.75
 xstrap1_2 SL1_1 SL1_2 Rparasitic r=0.75
 xstrap1_3 SL1_2 SL1_3 Rparasitic r=0.75
-xstrap2_0 SLD2 SL2_0 Rparasitic r=0.75
+xstrap2_0 SLD2 SL2_0 Rparasitic r=2.58
 xstrap2_1 SL2_0 SL2_1 Rparasitic r=0.75
 xstrap2_2 SL2_1 SL2_2 Rparasitic r=0.75
 xstrap2_3 SL2_2 SL2_3 Rparasitic r=0.75
-xstrap3_0 SLD3 SL3_0 Rparasitic r=0.75
+xstrap3_0 SLD3 SL3_0 Rparasitic r=2.58
 xstrap3_1 SL3_0 SL3_1 Rparasitic r=0.75
 xstrap3_2 SL3_1 SL3_2 Rparasitic r=0.75
 xstrap3_3 SL3_2 SL3_3 Rparasitic r=0.75
-xstrap4_0 SLD4 SL4_0 Rparasitic r=0.75
+xstrap4_0 SLD4 SL4_0 Rparasitic r=2.58
 xstrap4_1 SL4_0 SL4_1 Rparasitic r=0.75
 xstrap4_2 SL4_1 SL4_2 Rparasitic r=0.75
 xstrap4_3 SL4_2 SL4_3 Rparasitic r=0.75
-xstrap5_0 SLD5 SL5_0 Rparasitic r=0.75
+xstrap5_0 SLD5 SL5_0 Rparasitic r=2.58
 xstrap5_1 SL5_0 SL5_1 Rparasitic r=0.75
 xstrap5_2 SL5_1 SL5_2 Rparasitic r=0.75
 xstrap5_3 SL5_2 SL5_3 Rparasitic r=0.75
-xstrap6_0 SLD6 SL6_0 Rparasitic r=0.75
+xstrap6_0 SLD6 SL6_0 Rparasitic r=2.58
 xstrap6_1 SL6_0 SL6_1 Rparasitic r=0.75
 xstrap6_2 SL6_1 SL6_2 Rparasitic r=0.75
 xstrap6_3 SL6_2 SL6_3 Rparasitic r=0.75
-xstrap7_0 SLD7 SL7_0 Rparasitic r=0.75
+xstrap7_0 SLD7 SL7_0 Rparasitic r=2.58
 xstrap7_1 SL7_0 SL7_1 Rparasitic r=0.75
 xstrap7_2 SL7_1 SL7_2 Rparasitic r=0.75
 xstrap7_3 SL7_2 SL7_3 Rparasitic r=0.75
@@ -148,6 +154,16 @@ xvss4 VSSB3 VSSB4 Rparasitic r=0.375
 xvss5 VSSB4 VSSB5 Rparasitic r=0.375
 xvss6 VSSB5 VSSB6 Rparasitic r=0.375
 xvss7 VSSB6 VSSB7 Rparasitic r=0.375
+
+* drawn return of each column, row 3's source strips, VSSB bus and trunk (program-loop script)
+xvsscol0 VSSB0 VSSC0 Rparasitic r=0.894
+xvsscol1 VSSB1 VSSC1 Rparasitic r=0.894
+xvsscol2 VSSB2 VSSC2 Rparasitic r=0.894
+xvsscol3 VSSB3 VSSC3 Rparasitic r=0.894
+xvsscol4 VSSB4 VSSC4 Rparasitic r=0.894
+xvsscol5 VSSB5 VSSC5 Rparasitic r=0.894
+xvsscol6 VSSB6 VSSC6 Rparasitic r=0.894
+xvsscol7 VSSB7 VSSC7 Rparasitic r=0.894
 
 * fuse states, set by the bench
 xf_r0c0 SL0_0 FT0_0 squef_fuse r={fuse_r0c0} rblow={blow_r0c0}
@@ -185,23 +201,23 @@ xf_r3c7 SL7_3 FT3_7 squef_fuse r={fuse_r3c7} rblow={blow_r3c7}
 
 * drawn column
 xcore FT0_0 FT1_0 FT2_0 FT3_0 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 PCG LOADB SAEN VSEL VSELB VREF
-+ Q0 DOUT0 VDD VDDC VSS VSSB0 squef_core
++ Q0 DOUT0 VDD VDDC VSS VSSC0 squef_core
 
 * other columns
 xcol1 FT0_1 FT1_1 FT2_1 FT3_1 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 VREF PCG LOADB SAEN Q1 DOUT1
-+ VDD VDDC VSS VSSB1 squef_col
++ VDD VDDC VSS VSSC1 squef_col
 xcol2 FT0_2 FT1_2 FT2_2 FT3_2 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 VREF PCG LOADB SAEN Q2 DOUT2
-+ VDD VDDC VSS VSSB2 squef_col
++ VDD VDDC VSS VSSC2 squef_col
 xcol3 FT0_3 FT1_3 FT2_3 FT3_3 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 VREF PCG LOADB SAEN Q3 DOUT3
-+ VDD VDDC VSS VSSB3 squef_col
++ VDD VDDC VSS VSSC3 squef_col
 xcol4 FT0_4 FT1_4 FT2_4 FT3_4 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 VREF PCG LOADB SAEN Q4 DOUT4
-+ VDD VDDC VSS VSSB4 squef_col
++ VDD VDDC VSS VSSC4 squef_col
 xcol5 FT0_5 FT1_5 FT2_5 FT3_5 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 VREF PCG LOADB SAEN Q5 DOUT5
-+ VDD VDDC VSS VSSB5 squef_col
++ VDD VDDC VSS VSSC5 squef_col
 xcol6 FT0_6 FT1_6 FT2_6 FT3_6 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 VREF PCG LOADB SAEN Q6 DOUT6
-+ VDD VDDC VSS VSSB6 squef_col
++ VDD VDDC VSS VSSC6 squef_col
 xcol7 FT0_7 FT1_7 FT2_7 FT3_7 RWL0 RWL1 RWL2 RWL3 WWL0 WWL1 WWL2 WWL3 VREF PCG LOADB SAEN Q7 DOUT7
-+ VDD VDDC VSS VSSB7 squef_col
++ VDD VDDC VSS VSSC7 squef_col
 
 * VREF wire across eight columns (estimate)
 cwire_vref VREF VSS 30f

@@ -12,7 +12,7 @@ xendn CMPEND CMPENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=
 xendp CMPEND CMPENB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice the NMOS for equal edges
 
 * precharge, keeper and foot
-xprecharge DYN CMPEND VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; restores the node within 1 ns at ss
+xprecharge DYN CMPEND VDD VDD sg13_hv_pmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; restores the node within 1 ns at ss with the drawn wiring, DYN and FOOT through a failed leg
 xkeeper DYN VSS VDD VDD sg13_hv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; a few uA, far above the leakage of the legs and far below one leg
 xfoot FOOT CMPEND VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u ; shared by every leg, keeps one leg's stack resistance low
 

@@ -10,7 +10,4 @@ xbit3 FT3 BL RWL3 WWL3 VSSB squef_bit
 * sense flip-flop
 xsense BL VREF PCG LOADB SAEN Q DOUT VDD VDDC VSS squef_sff
 
-* bit-line wire, as extracted from the drawn column (67.9 fF)
-cwire_bl BL VSS 68f
-
 .ends squef_col

@@ -31,6 +31,6 @@ xverifyp VREF VSELB S5 VDD sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8
 xprecharge VREF PCG VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; empties about 0.8 pF within 5 ns
 
 * decoupling
-xdecap VREF VSS cap_cmim w=16u l=16u ; 0.39 pF; at 0.30 pF a verify-bench read of 3 kOhm failed at ss and fs, -40 C
+xdecap VREF VSS cap_cmim w=14u l=14u ; 0.30 pF, sets the read tap within 1% at SAEN with wcs passives
 
 .ends squef_vref

@@ -5,9 +5,12 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from squef_draw import Sheet  # noqa: E402
 
-GDS = os.environ.get("SQUEF_GDS", "build/gds/squef_core.gds")
+# Columns 1 to 7 run this script with CELL set to squef_col, which leaves out the reference.
+CELL = globals().get("CELL", "squef_core")
+REFERENCE = CELL == "squef_core"
+GDS = os.environ.get("SQUEF_GDS", f"build/gds/{CELL}.gds")
 
-sheet = Sheet("squef_core")
+sheet = Sheet(CELL)
 box, label, pcell, cuts, stack = sheet.box, sheet.label, sheet.pcell, sheet.cuts, sheet.stack
 contact_row, tap, drop, row = sheet.contact_row, sheet.tap, sheet.drop, sheet.row
 pin, tracks = sheet.pin, sheet.tracks
@@ -136,7 +139,7 @@ box("TGO", -10.0, -1.0, TRUNK_X + 2.0, column_top + 1.0)
 X0 = 40.0
 pmos = [
     (20, 0.45, ["LOADB"] * 4, ["VDD", "LOADTOP", "VDD", "LOADTOP", "VDD"]),
-    (20, 0.45, ["LOADB"] * 4, ["VDD", "STRTOP", "VDD", "STRTOP", "VDD"]),
+    (20, 0.45, ["LOADB"] * 4, ["VDD", "STRTOP", "VDD", "STRTOP", "VDD"]) if REFERENCE else None,
     (4, 0.45, ["SAEN"], ["VDD", "SAENB"]),
     (2, 0.45, ["SAENB"], ["VDD", "SAEND"]),
     (4, 0.45, ["SAEND"], ["VDD", "FIREB"]),
@@ -155,13 +158,13 @@ pmos = [
     (2, 0.45, ["QB"], ["VDD", "Q"]),
     (2, 0.45, ["S0B"], ["VDD", "QB"]),
     (2, 0.45, ["Q"], ["VDD", "QB"]),
-    (4, 0.45, ["VSEL"], ["S2", "VREF"]),
-    (4, 0.45, ["VSELB"], ["S5", "VREF"]),
+    (4, 0.45, ["VSEL"], ["S2", "VREF"]) if REFERENCE else None,
+    (4, 0.45, ["VSELB"], ["S5", "VREF"]) if REFERENCE else None,
 ]
 core_pmos = [(4, 0.45, ["QB"], ["VDDC", "DOUT"])]
 nmos = [
     (2, 0.45, ["PCG"], ["VSS", "BL"]),
-    (2, 0.45, ["PCG"], ["VSS", "VREF"]),
+    (2, 0.45, ["PCG"], ["VSS", "VREF"]) if REFERENCE else None,
     (2, 0.45, ["SAEN"], ["VSS", "SAENB"]),
     (1, 0.45, ["SAENB"], ["VSS", "SAEND"]),
     (2, 0.45, ["SAEND"], ["VSS", "FIREB"]),
@@ -180,11 +183,13 @@ nmos = [
     (2, 0.45, ["S0B"], ["NQB", "QB"]),
     (2, 0.45, ["Q"], ["VSS", "NQB"]),
     (1, 0.45, ["QB"], ["VSS", "DOUT"]),
-    (4, 0.45, ["VSELB"], ["S2", "VREF"]),
-    (4, 0.45, ["VSEL"], ["S5", "VREF"]),
+    (4, 0.45, ["VSELB"], ["S2", "VREF"]) if REFERENCE else None,
+    (4, 0.45, ["VSEL"], ["S5", "VREF"]) if REFERENCE else None,
 ]
+pmos = [device for device in pmos if device]
+nmos = [device for device in nmos if device]
 
-print("placing the sense flip-flop and the reference")
+print("placing the sense flip-flop" + (" and the reference" if REFERENCE else ""))
 pmos_end = row(pmos, X0, "p", "VDD")
 core_start = pmos_end + 4.5
 core_end = row(core_pmos, core_start, "p", "VDDC")
@@ -216,7 +221,7 @@ channel_top = CHANNEL + 0.6 * len(tracks)
 RES_Y = channel_top + 3.0
 RES_PITCH = 3.0
 RES_LENGTH = 7.45
-PATTERN = "D" + "SLSLSSLSLSSLSLSSLSLS" + "D"
+PATTERN = "D" + ("SLSLSSLSLSSLSLSSLSLS" if REFERENCE else "LLLLLLLL") + "D"
 load_chain = ["LOADTOP", "L1", "L2", "L3", "L4", "L5", "L6", "L7", "BL"]
 string_chain = ["STRTOP", "S11", "S10", "S9", "S8", "S7", "S6", "S5", "S4", "S3", "S2", "S1", "VSS"]
 heads = {"top": RES_Y + RES_LENGTH + 0.28, "bottom": RES_Y - 0.28}
@@ -266,10 +271,11 @@ def take_down(kind, node, track):
 
 # Take the chain ends and the taps, counted in units up from VSS, down to their tracks
 READ_TAP, VERIFY_TAP = 2, 5
-for kind, node in (("L", "LOADTOP"), ("L", "BL"), ("S", "STRTOP"), ("S", "VSS")):
+for kind, node in (("L", "LOADTOP"), ("L", "BL")) + ((("S", "STRTOP"), ("S", "VSS")) if REFERENCE else ()):
     take_down(kind, node, node)
-take_down("S", string_chain[-1 - READ_TAP], "S2")
-take_down("S", string_chain[-1 - VERIFY_TAP], "S5")
+if REFERENCE:
+    take_down("S", string_chain[-1 - READ_TAP], "S2")
+    take_down("S", string_chain[-1 - VERIFY_TAP], "S5")
 
 # ---------------------------------------------------------------------------------------------
 # MIM capacitors over the channel: VREF decoupling, and the two hold capacitors as four halves
@@ -292,8 +298,9 @@ def mim(x, y, w, l, net, tab, along=None):
 
 print("placing the capacitors")
 CAP_X = res_x0 + len(PATTERN) * RES_PITCH + 6.0
-mim(CAP_X, CHANNEL + 10.0, 16, 16, "VREF", "up")
-HOLD_X = CAP_X + 24.0
+if REFERENCE:
+    mim(CAP_X, CHANNEL + 10.0, 14, 14, "VREF", "up")
+HOLD_X = CAP_X + (24.0 if REFERENCE else 3.0)
 for column, (low, high) in enumerate((("GBL", "GREF"), ("GREF", "GBL"))):
     mim(HOLD_X + column * 9.0, CHANNEL + 14.0, 5, 2.5, low, "down", 1.5)
     mim(HOLD_X + column * 9.0, CHANNEL + 19.0, 5, 2.5, high, "up", 3.5)
@@ -303,7 +310,7 @@ print(f"routing {len(tracks)} nets in the channel")
 ys = sheet.route(CHANNEL, FIRST_TRACKS, PAIRS)
 
 # Label the ports and the probed latch node on their tracks
-sheet.label_tracks(ys, ("PCG", "LOADB", "SAEN", "VSEL", "VSELB", "VREF", "Q", "DOUT"))
+sheet.label_tracks(ys, ("PCG", "LOADB", "SAEN") + (("VSEL", "VSELB") if REFERENCE else ()) + ("VREF", "Q", "DOUT"))
 label("Metal3", "xsense_qb", min(x for x, _, _ in tracks["QB"]), ys["QB"])
 
 sheet.write(GDS)

@@ -80,29 +80,41 @@ class Sheet:
         self.tracks.setdefault(net, []).append((x, y, "Metal4"))
 
     def mos(self, kind, x, w, l, gates, strips, rail, y=0.0):
-        """One transistor in a row with its Activ from y; gates and strips name the nets from the left."""
+        """One transistor in a row with its Activ from y; gates and strips name the nets from the left.
+
+        A strip named None is left to its diffusion, as between the fingers of a series stack. Below
+        0.45 um the gate stub would come 0.19 um from a strip's stub (M2.b), so the gate contact moves
+        0.1 um away from a wired strip."""
         fingers = len(gates)
-        name = "nmosHV" if kind == "n" else "pmosHV"
-        self.pcell(name, x, y, w=f"{w}u", l=f"{l}u", ng=fingers)
+        self.pcell("nmosHV" if kind == "n" else "pmosHV", x, y, w=f"{w}u", l=f"{l}u", ng=fingers)
         finger = w / fingers
         pitch = l + 0.38
+        wired = [net is not None and net != rail for net in strips]
         for index, net in enumerate(strips):
             centre = x + 0.15 + index * pitch
             if net == rail:
                 self.box("Metal1", centre - 0.08, y - 1.0, centre + 0.08, y + finger)
-                continue
-            self.box("Metal1", centre - 0.105, y + finger / 2 - 0.295, centre + 0.105, y + finger / 2 + 0.155)
-            self.box("Via1", centre - 0.095, y + finger / 2 - 0.095, centre + 0.095, y + finger / 2 + 0.095)
-            self.pin(net, centre, y + finger / 2)
+            elif net is not None:
+                self.box("Metal1", centre - 0.105, y + finger / 2 - 0.295, centre + 0.105, y + finger / 2 + 0.155)
+                self.box("Via1", centre - 0.095, y + finger / 2 - 0.095, centre + 0.095, y + finger / 2 + 0.095)
+                self.pin(net, centre, y + finger / 2)
+            else:
+                self.box("Metal1", centre - 0.1, min(y, y + finger - 0.45), centre + 0.1, y + finger)
         for index, net in enumerate(gates):
-            left = x + 0.3 + 0.04 + index * pitch
+            left = x + 0.34 + index * pitch
             centre = left + l / 2
+            if l < 0.45 and wired[index] and wired[index + 1]:
+                raise ValueError(f"gate {net} at {x:.2f} has wired strips on both sides")
+            if l < 0.45:
+                centre += 0.1 if wired[index] else -0.1 if wired[index + 1] else 0.0
             self.box("GatPoly", left, y + finger, left + l, y + finger + 0.6)
+            self.box("GatPoly", centre - 0.15, y + finger + 0.2, centre + 0.15, y + finger + 0.6)
             self.box("Cont", centre - 0.08, y + finger + 0.3, centre + 0.08, y + finger + 0.46)
             self.box("Metal1", centre - 0.105, y + finger + 0.225, centre + 0.105, y + finger + 0.675)
             self.box("Via1", centre - 0.095, y + finger + 0.285, centre + 0.095, y + finger + 0.475)
             self.pin(net, centre, y + finger + 0.38)
         return x + 0.3 + fingers * pitch - 0.38 + 0.3 + 0.08
+
 
     def row(self, devices, x, kind, rail, y=0.0):
         """Devices side by side with 1.2 um between their Activ, over one tie; returns the end."""
@@ -127,7 +139,11 @@ class Sheet:
             xs = [x for x, _, _ in self.tracks[net]]
             if net in partner:
                 xs += [x for x, _, _ in self.tracks[partner[net]]]
-            self.box("Metal3", min(xs) - 0.145, y - 0.1, max(xs) + 0.145, y + 0.1)
+            # Keep a one-pin track above the Metal3 minimum area
+            left, right = min(xs) - 0.145, max(xs) + 0.145
+            if right - left < 0.8:
+                left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
+            self.box("Metal3", left, y - 0.1, right, y + 0.1)
             for x, start, metal in self.tracks[net]:
                 self.box(metal, x - 0.1, min(start, y) - 0.145, x + 0.1, max(start, y) + 0.145)
                 self.box("Via2" if metal == "Metal2" else "Via3", x - 0.095, y - 0.095, x + 0.095, y + 0.095)

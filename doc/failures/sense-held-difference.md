@@ -19,9 +19,28 @@ eats the difference that was sampled. It is worst where the PMOS are slow and co
 which gives the largest inversion charge for the slowest regeneration. The decision is then left to
 the few mV that remain, and a change as small as the VREF decoupling capacitor tipped it.
 
-## State
+## Cause found
 
-Not mended. The 0.39 pF capacitor is kept, with which the read and verify rows were met in the
-earlier CI runs. A mend needs hold capacitors several times the input pair's gate
-capacitance, or a smaller input pair, in the schematic and in the drawn column, and a rerun of the
-model bench's thresholds, so it is left for the next change of the flip-flop.
+The short bench `sense_margin` repeats the sequence on the drawn column alone: a verify of an intact
+cell at the verify tap, then a read of a 3 kOhm cell at the read tap, with seven more flip-flops on
+VREF. Run with the extraction of the column as it was drawn at commit 9ec99ce (14 um decoupling
+capacitor), it reproduces the failure at ss and fs, -40 C, 3.6 V: 0.33 V held at SAEN, -33 mV left
+when the latch regenerates (a share of -0.10), and Q reads 0. With a verify of 9 kOhm before the read
+it fails alike (-33 mV left), so the earlier operation leaves nothing behind that matters.
+
+The extraction of that layout gives the cause. The FIREB track ran beside the GBL stub, with 8.3 fF
+from FIREB to GBL and none to GREF. FIREB falls by the full VDD as the tail fires, and 8.3 fF into the
+75 fF of GBL (hold capacitor, wiring and the input PMOS gate) takes about 0.3 V off the bit-line side
+alone, which is what the probe of the verify bench showed. The divider between hold capacitor and
+gate that the first reading blamed takes only about 20% of the held difference (the share is about
+0.8 without the coupling).
+
+## Fix
+
+The routing of the latch nets on the lowest tracks (see the latch-wiring note, commit 4246215) moved
+FIREB away from the held inputs. In the present extraction GBL and GREF see no FIREB coupling, and
+the remaining couplings that swing at the firing are alike on both sides (SAEN and SAENB, about 4 fF
+each, opposite in sign). The own row `sense_margin` now holds the share at 0.5 or more at every
+corner, 2.7 and 3.6 V, -40 and 125 C, on the extracted column. With the 0.30 pF decoupling
+capacitor, the local runs gave 0.815 to 0.842 over those 20 points, and the verify bench at ss and
+fs, -40 C, 3.3 and 3.6 V gave every verdict right.

@@ -32,5 +32,8 @@ difference).
 
 ## State
 
-The capacitor is back at 16 by 16 um and the crossings miss is listed in `signoff/pending` with its
-1.25%. Settling the read tap faster needs a sense flip-flop whose held inputs survive its firing.
+The failure of the verify bench came from a coupling of FIREB into the bit-line hold node of the
+drawn flip-flop, since removed by the latch routing (see the note on the held difference). The
+decoupling capacitor is now 14 by 14 um (0.30 pF) in the schematic and the drawn column. A
+`signoff sim` of `vref_settle` at the ff_wcs crossing gave 0.77% at the read tap and 0.02% at the
+verify tap, and the verify bench at ss and fs, -40 C, 3.3 and 3.6 V gave every verdict right.
