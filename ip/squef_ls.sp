@@ -20,9 +20,10 @@ XM8 X OKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XM13 EN OK VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, only defines the node
 
 * outputs
-XM9 OUT XB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives a driver input, small for leakage
+* The PMOS are 0.45 um long, not the 0.4 um minimum, to keep the drawn gate and drain wires apart.
+XM9 OUT XB VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives a driver input, small for leakage
 XM10 OUT XB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of XM9 for a centred threshold
-XM11 OUTB X VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XM9
+XM11 OUTB X VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XM9
 XM12 OUTB X VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XM10
 
 .ends squef_ls

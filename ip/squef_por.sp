@@ -14,24 +14,32 @@ XM4 L3 VDDC L2 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.2
 XM5 L4 VDDC L3 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
 XM6 S VDDC L4 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
 
-* hysteresis leg, on once PGMOK is high
-XM7 S VDDC H VSS sg13_hv_nmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; doubles XM1
-XM8 H A VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; switch only
-
 * start-up coupling
 * S is tied to VDD by a capacitor so that PGMOK stays low while VDD ramps faster than the load can follow.
 XC1 VDD S cap_cmim w=6u l=6u ; about 50 fF, ten times the node
 
+* Schmitt trigger
+* S crosses the first stage's threshold over tens of microseconds, so that stage is a Schmitt
+* trigger, whose own feedback throws A over in nanoseconds and gives the detector its hysteresis.
+* Keep feedback off S: a second sense NMOS switched in by A made a loop through that slow node, and
+* the whole-macro power-up run stopped with 'timestep too small' as the loop took over.
+* Every PMOS here is 0.45 um long, not the 0.4 um minimum, to keep the drawn gate and drain wires
+* apart.
+XM7 P1 S VDD VDD sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XM8 A S P1 VDD sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XM9 P1 A VSS VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long, so the release moves up by a few mV only
+XM10 N1 S VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XM11 A S N1 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XM12 N1 A VDD VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+
 * output inverters
-XM9 A S VDD VDD sg13_hv_pmos w=0.3u l=0.4u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-XM10 A S VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-XM11 B A VDD VDD sg13_hv_pmos w=0.6u l=0.4u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; taper
-XM12 B A VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
-XM13 PGMOK B VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 38 OK inputs, one per shifter
-XM14 PGMOK B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of XM13
+XM13 B A VDD VDD sg13_hv_pmos w=0.6u l=0.45u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; taper
+XM14 B A VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum
+XM15 PGMOK B VDD VDD sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 38 OK inputs, one per shifter
+XM16 PGMOK B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; half of XM15
 
 * complement for the shifters' forcing devices
-XM15 PGMOKB PGMOK VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 38 forcing gates of 0.5 um
-XM16 PGMOKB PGMOK VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XM15
+XM17 PGMOKB PGMOK VDD VDD sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 38 forcing gates of 0.5 um
+XM18 PGMOKB PGMOK VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half of XM17
 
 .ends squef_por

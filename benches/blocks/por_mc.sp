@@ -41,9 +41,11 @@ Xfree4 din4 dinb4 vdd 0 dout4 doutb4 vdd 0 squef_ls
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+* Steps of at most 100 ns, because with 200 ns one mismatch sample (tt, -40 C, seed 41) stopped
+* with 'timestep too small' on S as the detector's Schmitt trigger threw over.
 save vdd vddc pgmok fout1 fout2 dout1 dout2 dout3 dout4
 echo "por_mc: running the VDDC ramp"
-tran 20n 110u 0 200n
+tran 20n 110u 0 100n
 
 * release level of the detector
 let vsup = v(vdd)[0]

@@ -95,3 +95,55 @@ inside the kit buffer that drives RWLEN0:
 | ss | 0.493 uA | 0.356 uA |
 | ff | 0.287 uA | 0.142 uA |
 | sf | stops at 1.002 ms (xbuf_rwlen0.net1) | 0.386 uA |
+
+## Release with the Schmitt-trigger detector
+
+The run at sf, 3.6 V and -40 C was repeated with every node of the release saved (the detector's S,
+A and PGMOK, PGMOKB, EN, X and XB of five shifters, VDDC and RWLEN0 at its buffer). The detector did
+not chatter, but S crossed the first inverter's threshold over about 10 us, and the run stopped
+with A between 0.3 and 0.4 V, where the hysteresis leg began to pull S down. PGMOK had not moved,
+and no shifter or core net had moved either (see the note on the detector's feedback through its
+sense node, and the figure below). The detector's first stage is now a Schmitt trigger, and the
+hysteresis leg on S is gone.
+
+![Release at sf, 3.6 V and -40 C](../powerup_release.png)
+
+The figure is drawn by `scripts/plot_powerup.py` from two runs of the power-up deck with those nodes
+saved, at sf, 3.6 V and -40 C: one with the former detector, which stops at 1.001 ms, and one with
+the Schmitt trigger and the hysteresis leg switched off, which finishes. With the Schmitt trigger,
+PGMOK rises within one time step and EN of every shifter falls with it, and RWLEN0 moves by less
+than 0.3 mV.
+
+| attempt | change | result |
+|---|---|---|
+| 9 | steps of at most 1 ns from 0.97 to 1.03 ms | sf at -40 C stops at 4.4 us instead, with VDDC at 0 (xbuf_rwlen0.net1) |
+| 10 | circuit: Schmitt trigger as the detector's first stage, hysteresis leg kept | sf at -40 C stops at 1.002 ms (saen), ff at -40 C at 0.935 ms (rwlen0) |
+| 11 | as 10 with the hysteresis leg switched off | sf at -40 C finishes, 0.243 uA |
+| 12 | circuit: as 11 with the leg removed, the final detector | three runs at 125 C finish; ff at -40 C stops at 0.935 ms (rwlen0), sf at -40 C at 1.002 ms (rwlen1), ss at -40 C at 5.2 us (xbuf_rwlen0.net1) |
+| 13 | as 12 with the shifters' OK foot above the input NMOS and EN held at VSS | sf at -40 C stops at 5.3 us, ss at -40 C at 1.009 ms; not kept |
+| 14 | the former detector and shifter in the same tree, for comparison | three runs at 125 C finish; ff at -40 C stops at 3.5 us, ss at -40 C at 1.008 ms, sf at -40 C at 1.001 ms |
+| 15 | as 12 with the extracted shifter and detector layouts | four runs finish (ss at -40 C, 0.296 uA); ff at -40 C stops at 0.937 ms (rwlen0), sf at -40 C at 5.1 us (xbuf_rwlen0.net1) |
+| 16 | circuit: as 12 with PGMOK's pull-up made weak, so that PGMOK rises over 200 ns | ff at -40 C stops at 0.935 ms, the same time point, before PGMOK moves; not kept |
+| 17 | as 12 with breakpoints every 100 ns instead of 1 us through the release | ff and sf at -40 C still running after 15 minutes each, five times the usual run, and ended there |
+
+Runs 12 and 14 are `signoff sim signoff/squef.toml powerup --corner ff,ss,sf --at vdd=3.6 --at
+temp=-40,125`, on the schematic, and run 15 is the same with the layout keys of both blocks. The
+stop at ff and -40 C in run 12's deck with every node saved came at 3.9 us, with VDD at 0.71 V, at a moment where no saved node was moving: PGMOK was held low,
+each EN sat at VDD, and the unpowered core nets had drifted by less than 50 mV.
+
+## Present state
+
+The row stays open. On the schematic every run at 125 C finishes, with at most 0.383 uA in any
+fuse (run 12), and every run at -40 C stops, either during the VDD ramp with VDDC at 0 or as the
+Schmitt trigger throws over (at ff, before PGMOK moves). Run 14 gives the same count with the former
+circuits, and with the extracted layouts (run 15) the run at ss and -40 C finishes, so the stops
+follow no one circuit change, and the runs that stop during the ramp do so with the whole circuit
+at rest. The next step is in the solver rather than the circuit: the unpowered core domain at
+-40 C, whose nodes are held by nothing but the 1 TOhm shunt while the shifters couple VDD into
+them, and the detector's throw, which also stopped one block mismatch run taken with 200 ns steps.
+
+| corner, 3.6 V | -40 C | 125 C |
+|---|---|---|
+| ss | stops at 5.2 us (xbuf_rwlen0.net1) | 0.383 uA |
+| ff | stops at 0.935 ms (rwlen0) | 0.149 uA |
+| sf | stops at 1.002 ms (rwlen1) | 0.361 uA |
