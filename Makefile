@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/squef.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-COSIM := build/cosim/squef_seq.vvp build/cosim/squef_seq_pgm10.vvp
+COSIM := build/cosim/squef_seq.vvp build/cosim/squef_seq_pgm20.vvp
 RTL := rtl/squef_seq.sv rtl/squef_seq_cosim.sv
 
 .PHONY: all cosim layout layout-picture test unit rtl-test signoff pending crossings clean
@@ -20,10 +20,10 @@ build/cosim/squef_seq.vvp: $(RTL)
 	mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s squef_seq_cosim $(RTL)
 
-# Benches use a 10-clock program pulse to keep whole-macro runs short.
-build/cosim/squef_seq_pgm10.vvp: $(RTL)
+# Benches use a 20-clock program pulse to keep whole-macro runs short.
+build/cosim/squef_seq_pgm20.vvp: $(RTL)
 	mkdir -p $(@D)
-	iverilog -g2012 -o $@ -s squef_seq_cosim -P squef_seq_cosim.PGM_CYCLES=10 $(RTL)
+	iverilog -g2012 -o $@ -s squef_seq_cosim -P squef_seq_cosim.PGM_CYCLES=20 $(RTL)
 
 # Drawn column, from the KLayout script with the kit's PCells
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout

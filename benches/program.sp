@@ -15,12 +15,12 @@ SQUEF programming bench
 .include include/inputs.inc
 
 .param t0={tclk/2+2n}
-.param tp={t0+6*tclk} tend={t0+28*tclk}
+.param tp={t0+6*tclk} tend={t0+38*tclk}
 
-* Abort. With abort=1, RSTn falls in the middle of the pulse (its sixth clock), which clears every
+* Abort. With abort=1, RSTn falls in the middle of the pulse (its eleventh clock), which clears every
 * control of the pulse at once, and the fuse currents of that shutdown are judged.
 .param abort=0
-.param tabort={tp+11*tclk+7n}
+.param tabort={tp+16*tclk+7n}
 
 * supplies at the corner, and the 50 MHz bench clock
 vvdd vdd 0 {vdd}

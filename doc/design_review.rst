@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, from the specification and the plan alone,
 by working concrete cases through it by hand. A second reading of the plan added the power-up case
 (row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, the crossings and the CI run after them added rows 26 and 27, and
-the work on CI's time added rows 28 and 29. Each finding is listed with its failing case, its severity, the fix that the
+the work on CI's time added rows 28 and 29, and the review of the drawn column added rows 30 to 33. Each finding is listed with its failing case, its severity, the fix that the
 design carries, and the test or run that covers it in this repository. A run named as ``bench`` at a
 corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them. Figures given as
 "in the runs made while designing" come from single ``signoff sim`` runs on the schematic; the
@@ -255,3 +255,41 @@ README gives the CI run's figures.
        tracks of a pair the same length: SA0 and SA1 carry 30 and 32 fF.
      - ``squef_core.toml`` (DRC, LVS, the column row) and the whole-macro rows on the extraction
        (see the latch-wiring failure note).
+   * - 30
+     - The sense margin was unmeasured and hung on one capacitor: in the verify bench's sequence at
+       ss and fs, -40 C, the held 0.34 V fell to a few mV as the tail fired, and a 0.30 pF VREF
+       capacitor turned that into a wrong read.
+     - risks read and verify at the cold corners
+     - The short bench ``sense_margin`` reproduced the collapse on the extraction of the column as
+       drawn at that time and found its cause in 8.3 fF from FIREB to the bit-line hold node alone,
+       which the routing of row 29 had already removed. The flip-flop keeps its hold capacitors and
+       input pair, and the VREF capacitor is now 0.30 pF (see the held-difference failure note).
+     - Own row ``sense_margin`` (at least 0.5) at every corner, 2.7 and 3.6 V, -40 and 125 C, on the
+       extracted column.
+   * - 31
+     - The program loop carried no wire resistance, and every ohm of it costs about 0.6% of the
+       selected fuse's current.
+     - risks program_selected
+     - ``scripts/program_loop.py`` computes the drawn loop from the GDS of the column and the SL
+       driver with the kit's sheet and cut resistances (2.80 Ohm at typical values, 6.19 Ohm at the
+       high values and 125 C), and the array carries it with the undrawn VPGM rail and straps as
+       estimates. Resistance was not moved out of the program NMOS.
+     - ``program_selected`` at ss, 3.6 V, 125 C on every extraction; ``sldrv`` row of
+       ``squef_sldrv.toml``.
+   * - 32
+     - The power-up stop always landed at the detector's release.
+     - risks the powerup row
+     - The release was probed: the detector did not chatter, but its sense node crossed the first
+       inverter's threshold over about 10 us while the hysteresis leg closed a loop through it. The
+       first stage is now a Schmitt trigger with no feedback on the sense node. Three of the six runs
+       still stop at -40 C, as the former circuits do in the same tree (see the power-up failure
+       note).
+     - Own row ``powerup``, listed in ``signoff/pending`` with its figure; ``por_release`` row of
+       ``squef_por.toml``.
+   * - 33
+     - CI time had no headroom: 33.9 minutes on a second machine of the same kind, against 29.4 in
+       the project's own run.
+     - risks the 30-minute aim
+     - The drawn blocks' configurations run beside the whole macro's, so that their single-threaded
+       DRC and LVS steps fill idle cores. No row, corner or sample was dropped.
+     - CI's total in the README.

@@ -110,37 +110,37 @@ xsl6 SLEN6 SLENB6 REL6 RELB6 LOADB SLD6 VPGM VDD VSS squef_sldrv
 xsl7 SLEN7 SLENB7 REL7 RELB7 LOADB SLD7 VPGM VDD VSS squef_sldrv
 
 * SL straps, driver to row 3 (estimate, 0.75 Ohm a cell pitch)
-* The first link also carries the drawn wiring that the capacitance-only extractions leave out: 0.38
+* The first link also carries the drawn wiring that the capacitance-only extractions leave out: 0.45
 * Ohm in the SL driver and 1.45 Ohm on the cell's side of the fuse, at typical sheet and cut values.
-xstrap0_0 SLD0 SL0_0 Rparasitic r=2.58
+xstrap0_0 SLD0 SL0_0 Rparasitic r=2.65
 xstrap0_1 SL0_0 SL0_1 Rparasitic r=0.75
 xstrap0_2 SL0_1 SL0_2 Rparasitic r=0.75
 xstrap0_3 SL0_2 SL0_3 Rparasitic r=0.75
-xstrap1_0 SLD1 SL1_0 Rparasitic r=2.58
+xstrap1_0 SLD1 SL1_0 Rparasitic r=2.65
 xstrap1_1 SL1_0 SL1_1 Rparasitic r=0.75
 xstrap1_2 SL1_1 SL1_2 Rparasitic r=0.75
 xstrap1_3 SL1_2 SL1_3 Rparasitic r=0.75
-xstrap2_0 SLD2 SL2_0 Rparasitic r=2.58
+xstrap2_0 SLD2 SL2_0 Rparasitic r=2.65
 xstrap2_1 SL2_0 SL2_1 Rparasitic r=0.75
 xstrap2_2 SL2_1 SL2_2 Rparasitic r=0.75
 xstrap2_3 SL2_2 SL2_3 Rparasitic r=0.75
-xstrap3_0 SLD3 SL3_0 Rparasitic r=2.58
+xstrap3_0 SLD3 SL3_0 Rparasitic r=2.65
 xstrap3_1 SL3_0 SL3_1 Rparasitic r=0.75
 xstrap3_2 SL3_1 SL3_2 Rparasitic r=0.75
 xstrap3_3 SL3_2 SL3_3 Rparasitic r=0.75
-xstrap4_0 SLD4 SL4_0 Rparasitic r=2.58
+xstrap4_0 SLD4 SL4_0 Rparasitic r=2.65
 xstrap4_1 SL4_0 SL4_1 Rparasitic r=0.75
 xstrap4_2 SL4_1 SL4_2 Rparasitic r=0.75
 xstrap4_3 SL4_2 SL4_3 Rparasitic r=0.75
-xstrap5_0 SLD5 SL5_0 Rparasitic r=2.58
+xstrap5_0 SLD5 SL5_0 Rparasitic r=2.65
 xstrap5_1 SL5_0 SL5_1 Rparasitic r=0.75
 xstrap5_2 SL5_1 SL5_2 Rparasitic r=0.75
 xstrap5_3 SL5_2 SL5_3 Rparasitic r=0.75
-xstrap6_0 SLD6 SL6_0 Rparasitic r=2.58
+xstrap6_0 SLD6 SL6_0 Rparasitic r=2.65
 xstrap6_1 SL6_0 SL6_1 Rparasitic r=0.75
 xstrap6_2 SL6_1 SL6_2 Rparasitic r=0.75
 xstrap6_3 SL6_2 SL6_3 Rparasitic r=0.75
-xstrap7_0 SLD7 SL7_0 Rparasitic r=2.58
+xstrap7_0 SLD7 SL7_0 Rparasitic r=2.65
 xstrap7_1 SL7_0 SL7_1 Rparasitic r=0.75
 xstrap7_2 SL7_1 SL7_2 Rparasitic r=0.75
 xstrap7_3 SL7_2 SL7_3 Rparasitic r=0.75

@@ -15,14 +15,21 @@ contact_row, tap, pin, drop, row = sheet.contact_row, sheet.tap, sheet.pin, shee
 # Switch current density. The kit's technology LEF gives DC limits of 1 mA/um for Metal1, 2 mA/um
 # for Metal2 to Metal4 and 0.4 mA for each Via1 to Via3 cut, applied here as the 125 C rule. The
 # 22 mA of a program pulse splits over the 60 PMOS fingers, so an inner strip carries two fingers'
-# 0.73 mA. Each strip is a 0.5 um stack of Metal2 to Metal4 (3 mA) over 20 cuts of every via
-# (8 mA), and the VPGM and SL buses are 4 um of Metal2 to Metal4 (24 mA) with vias between their
-# layers. The pull-down carries only read current, but is drawn to the same rule.
+# 0.73 mA. The VPGM and SL buses are 4 um of Metal2 to Metal4 (24 mA) with vias between their
+# layers. The pull-down carries only read current, but is drawn to the same rule, each strip a
+# 0.5 um stack of Metal2 to Metal4 over 20 cuts of every via.
+#
+# The pull-up's VPGM strips are 0.5 um of Metal2 alone (1 mA) over 20 Via1 cuts, and its SL strips
+# 0.5 um of Metal4 alone, reached through four stacks of two cuts a level (3.2 mA). Stacked strips
+# of both nets side by side put 343 fF between SL and VPGM, and a released SL, which floats,
+# followed every dip of VPGM and drove the charge through its fuses. Between the stacks the PCell's
+# 0.16 um of Metal1 carries at most the 0.09 mA of 1.25 um of finger.
 PULLUP_W, PULLUP_FINGERS, PULLUP_L = 600, 60, 0.4
 PULLDOWN_W, PULLDOWN_FINGERS, PULLDOWN_L = 48, 8, 0.45
 BUS = 4.0
 STACK = ("Metal2", "Metal3", "Metal4")
 VIAS = ("Via1", "Via2", "Via3")
+SL_STACKS = 4
 
 
 def bus(x1, y1, x2, y2):
@@ -33,23 +40,53 @@ def bus(x1, y1, x2, y2):
         cuts(cut, x1 + 0.2, y1 + 0.2, x2 - 0.2, y2 - 0.2)
 
 
-def switch(name, y0, w, fingers, l, half, low_to, high_to, low_even):
+def stacked_strip(centre, y0, finger, half, bottom, top):
+    """A Metal2 to Metal4 strip over 20 cuts of every via."""
+    box("Metal1", centre - 0.13, y0, centre + 0.13, y0 + finger)
+    for metal in STACK:
+        box(metal, centre - half, bottom, centre + half, top)
+    for cut in VIAS:
+        cuts(cut, centre - 0.1, y0 + 0.05, centre + 0.1, y0 + finger - 0.05)
+
+
+def vpgm_strip(centre, y0, finger, bottom, top):
+    """A Metal2 strip over 20 Via1 cuts."""
+    box("Metal1", centre - 0.105, y0, centre + 0.105, y0 + finger)
+    cuts("Via1", centre - 0.1, y0 + 0.05, centre + 0.1, y0 + finger - 0.05)
+    box("Metal2", centre - 0.25, bottom, centre + 0.25, top)
+
+
+def sl_strip(centre, y0, finger, bottom, top):
+    """A Metal4 strip on via stacks spread along the finger, with small pads on Metal2 and Metal3."""
+    for index in range(SL_STACKS):
+        y = y0 + (index + 0.5) * finger / SL_STACKS
+        box("Metal1", centre - 0.105, y - 0.395, centre + 0.105, y + 0.395)
+        for metal in ("Metal2", "Metal3"):
+            box(metal, centre - 0.145, y - 0.395, centre + 0.145, y + 0.395)
+        for cut in VIAS:
+            cuts(cut, centre - 0.1, y - 0.35, centre + 0.1, y + 0.35)
+    box("Metal4", centre - 0.25, bottom, centre + 0.25, top)
+
+
+def switch(name, y0, w, fingers, l, half, low_to, high_to, low_even, split=False):
     """A finger array at y0 whose even and odd strips run down to low_to and up to high_to.
 
-    low_even says whether the even strips take the lower bus; the others take the upper one.
+    low_even says whether the even strips take the lower bus; the others take the upper one. With
+    split the lower strips are vpgm_strip and the upper ones sl_strip, else both are stacked.
     Returns the x of the gate bar's right end."""
     finger = w / fingers
     pitch = l + 0.38
     pcell(name, 0, y0, w=f"{w}u", l=f"{l}u", ng=fingers)
     for index in range(fingers + 1):
         centre = index * pitch + 0.15
-        box("Metal1", centre - 0.13, y0, centre + 0.13, y0 + finger)
         low = (index % 2 == 0) == low_even
         bottom, top = (low_to, y0 + finger) if low else (y0, high_to)
-        for metal in STACK:
-            box(metal, centre - half, bottom, centre + half, top)
-        for cut in VIAS:
-            cuts(cut, centre - 0.1, y0 + 0.05, centre + 0.1, y0 + finger - 0.05)
+        if not split:
+            stacked_strip(centre, y0, finger, half, bottom, top)
+        elif low:
+            vpgm_strip(centre, y0, finger, bottom, top)
+        else:
+            sl_strip(centre, y0, finger, bottom, top)
     gate_end = fingers * pitch + 0.3
     box("GatPoly", 0.34, y0 + finger + 0.18, gate_end - 0.34, y0 + finger + 0.75)
     contact_row(0.4, y0 + finger + 0.36, gate_end - 0.4, y0 + finger + 0.64)
@@ -65,7 +102,7 @@ pullup_finger = PULLUP_W / PULLUP_FINGERS
 vpgm_bus = (PULLUP_Y - 2.0 - BUS, PULLUP_Y - 2.0)
 sl_bus = (PULLUP_Y + pullup_finger + 1.0, PULLUP_Y + pullup_finger + 1.0 + BUS)
 pullup_end = switch("pmosHV", PULLUP_Y, PULLUP_W, PULLUP_FINGERS, PULLUP_L, 0.25,
-                    vpgm_bus[0], sl_bus[0] + 0.2, True)
+                    vpgm_bus[0], sl_bus[0] + 0.2, True, split=True)
 BUS_X1, BUS_X2 = -1.0, pullup_end + 0.4
 bus(BUS_X1, vpgm_bus[0], BUS_X2, vpgm_bus[1])
 bus(BUS_X1, sl_bus[0], BUS_X2, sl_bus[1])
@@ -74,6 +111,12 @@ label("Metal4", "SL", BUS_X1 + 1.0, sum(sl_bus) / 2)
 
 # Tie the pull-up's well under its VPGM strips
 tap(-0.5, pullup_end + 0.5, PULLUP_Y - 1.05, "n")
+
+# Shield each gate with a VDD Metal1 strip from the well tie. Without it the PCell's Metal1 of SL
+# and VPGM face each other across every gate, some 30 fF in all.
+for index in range(PULLUP_FINGERS):
+    centre = 0.34 + PULLUP_L / 2 + index * (PULLUP_L + 0.38)
+    box("Metal1", centre - 0.08, PULLUP_Y - 1.0, centre + 0.08, PULLUP_Y + pullup_finger + 0.1)
 
 # ---------------------------------------------------------------------------------------------
 # Pull-down XM11 above the SL bus, its VSS strips over the gate bar to a VSS bus
@@ -107,7 +150,7 @@ pmos = [
 ]
 nmos = [
     (1, 0.45, ["SLENB"], ["VSS", "PGB"]),
-    (0.3, 1, ["PGB"], ["VSS", "PG"]),
+    (0.3, 3, ["PGB"], ["VSS", "PG"]),
     (0.5, 1, ["PG"], ["SL", "BLD"]),
     (0.5, 1, ["SLRELB"], ["BLD", "VSS"]),
     (0.5, 0.45, ["SL"], ["VSS", "SLB"]),

@@ -50,7 +50,7 @@ TRUNK = (-6.0, -2.0)
 UNDRAWN = [
     ("SL from the driver along the column to row 3 (array estimate, 4 x 0.75 Ohm)", 3.0),
     ("array ground from the column to the VSS tap past column 7 (array estimate, 8 x 0.375 Ohm)", 3.0),
-    ("VPGM from the header to the SL drivers, and the header's own wiring", None),
+    ("VPGM from the header in the middle of the SL drivers to column 7 (array estimate, 600 um of 10 um TopMetal1)", 1.1),
 ]
 
 
@@ -147,7 +147,7 @@ def strip_share(fingers, parity):
     return sum(share * share for share in shares)
 
 
-def finger_array(drawing, x0, y0, fingers, pitch, finger, parity, gap, corner):
+def finger_array(drawing, x0, y0, fingers, pitch, finger, parity, gap, corner, levels=STRIP_VIAS):
     """Strips of one parity: the stub between the array and its bus, then the strip along the finger.
 
     Current enters a strip evenly along the finger, which makes that part a third of its full value."""
@@ -158,7 +158,7 @@ def finger_array(drawing, x0, y0, fingers, pitch, finger, parity, gap, corner):
     centre = x0 + 0.15 + middle * pitch
     window = (centre - pitch / 2 + 0.01, y0, centre + pitch / 2 - 0.01, y0 + finger)
     along = drawing.along(STACK, *window, "y", corner) / 3 * share
-    vias = drawing.cut_resistance(STRIP_VIAS, *window, corner) * share
+    vias = drawing.cut_resistance(levels, *window, corner) * share
     contacts = drawing.cut_resistance(("Cont",), *window, corner) * share
     return stub, along, vias, contacts
 
@@ -176,7 +176,8 @@ def driver_terms(sldrv, corner):
     first, last = 0.15, 0.15 + fingers * pitch
     vpgm_x, _ = sldrv.label("Metal4", "VPGM")
     sl_x, _ = sldrv.label("Metal4", "SL")
-    source = finger_array(sldrv, 0.0, y0, fingers, pitch, finger, 0, (VPGM_BUS[1], y0), corner)
+    # The pull-up's VPGM strips are Metal2 alone, on Via1 cuts only
+    source = finger_array(sldrv, 0.0, y0, fingers, pitch, finger, 0, (VPGM_BUS[1], y0), corner, ("Via1",))
     drain = finger_array(sldrv, 0.0, y0, fingers, pitch, finger, 1, (y0 + finger, SL_BUS[0]), corner)
     return [
         ("SL driver, VPGM bus", bus(sldrv, *VPGM_BUS, vpgm_x, first, last, corner)),

@@ -71,7 +71,7 @@ xrbl rbl vdd 0 rppd w=1u l=30.7u
 * strips on SL, and the source strips, VSSB bus and trunk under the program NMOS.
 xpd pslen pslenb pslrel pslrelb ploadb psl pvpgm vdd 0 squef_sldrv
 xphdr pvpgm 0 vdd header
-xpwire psl pslc Rparasitic r=1.83
+xpwire psl pslc Rparasitic r=1.90
 xpcol pslc 0 0 0 0 0 0 0 0 0 0 0 vdd pvssbc column r3=100
 xpreturn pvssbc pvssb Rparasitic r=0.894
 xpvss pvssb 0 Rparasitic r=3

@@ -120,7 +120,7 @@ rbuf_busy BUSY s_busy 1.2k ; bench probe only
 * would give Icarus a second rising edge. The d_cosim delay stands for the registers'
 * clock-to-output time. Benches run the build with PGM_CYCLES of 10.
 .model seq_sense adc_bridge in_low={vddc/2} in_high={vddc/2} rise_delay=10p fall_delay=10p
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/squef_seq_pgm10.vvp"]
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/squef_seq_pgm20.vvp"]
 + delay=200p
 .model seq_drive dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p
 + input_load=1f

@@ -1,0 +1,72 @@
+# SL driver's strips coupling SL to VPGM
+
+## Failure
+
+Once the whole-macro runs simulated the drawn SL driver, the program bench at ss, 3.6 V and -40 C
+gave `program.iunsel_ua` = 387 uA against 100 uA. Every unselected fuse of row 3 (r3c0 to r3c6)
+carried it for under a nanosecond when the selected column's pull-up turned on, at about 239 ns.
+With the driver's schematic the same run gives 56 uA.
+
+## Cause
+
+Each of the 61 source and drain strips of the 600 um pull-up was a 0.5 um stack of Metal2 to Metal4,
+and SL and VPGM strips alternate 0.28 um apart. The extraction put 343 fF between SL and VPGM in
+every driver, out of 428 fF on SL. The SL of a released driver floats, so when VPGM dips under the
+22 mA of the selected pull-up, every released SL follows it down and the charge runs through the
+fuses of the selected row.
+
+## Fix
+
+`layout/squef_sldrv.py` now draws the pull-up's strips on one metal each beyond Metal1. A VPGM strip
+is 0.5 um of Metal2 on 20 Via1 cuts, running down to the VPGM bus below the device. An SL strip is
+0.5 um of Metal4, reached from the Metal1 through four stacks of two cuts a level with small Metal2
+and Metal3 pads, running up to the SL bus above the gate bar. Every strip still carries its 0.73 mA
+within the kit's DC limits (1 mA in 0.5 um of Metal2 or Metal4, 3.2 mA in the cuts of each level).
+That alone left 70 fF, about half of it between the PCell's Metal1 strips across each gate, so a
+0.16 um VDD Metal1 strip from the well tie now runs over every gate. The extraction gives 33.6 fF
+between SL and VPGM, with 109 fF from SL and 127 fF from VPGM to VDD. `signoff run
+signoff/squef_sldrv.toml` ends SIGNOFF PASS with DRC 0 and an LVS match.
+
+The via stacks raise the SL driver's part of the program loop from 0.38 Ohm to 0.45 Ohm at typical
+values, and the SL wiring in the driver's own bench is 1.90 Ohm instead of 1.83 Ohm.
+
+## State
+
+The fix removes the failure it was made for. In the program bench with the new extraction
+(`signoff sim signoff/squef.toml program`, ss, ff and fs at 3.6 V) no unselected fuse of row 3
+carries more than 48 uA. The bench still misses 100 uA at -40 C, now in the other three fuses of
+the selected column (r0c7 to r2c7), when the selected pull-up turns on.
+
+| corner | temp | `program.isel_ma` | `program.iunsel_ua` |
+|---|---|---|---|
+| ss | -40 C | 28.27 | 138.8 |
+| ss | 125 C | 21.45 | 51.1 |
+| ff | -40 C | 31.48 | 131.1 |
+| ff | 125 C | 24.05 | 75.2 |
+| fs | -40 C | 29.13 | 166.0 |
+| fs | 125 C | 22.13 | 57.6 |
+
+The abort runs give the same figures at -40 C, and at 125 C 48.8 uA (ss), 61.2 uA (ff) and 57.6 uA
+(fs). The three fuses charge the cell nodes of their column as SL rises. The extracted devices carry
+pre_layout=0, which drops the kit's estimate of the gate fringe (CFRW) and shortens the gate overlap
+by 10 nm, because the extraction is meant to supply them. Magic finds only 17 fF between PG and
+VPGM. A 4 ns VPGM ramp to 3.6 V lifts a gate held at 2.5 V through 100 kOhm by 0.70 V on the 60
+extracted fingers with pre_layout=1, as on the schematic's device, but only by 0.39 V with
+pre_layout=0 (ss, -40 C). In the macro the rising VPGM holds the selected pull-up's gate near 2.84 V
+on the schematic but only near 2.1 V on the extraction, so SL rises by 0.5 V within 1 ns at 239 ns,
+a step that takes the schematic's SL about 4 ns. With the VDD shield's 127 fF taken off VPGM, the
+worst current at ss and -40 C is still 110 uA, and the slower VPGM is only a small part of it. The
+pull-up's turn-on therefore hangs on a parasitic kick from VPGM. The selected pull-up must not turn
+on before VPGM has settled, for example with the sequencer raising SLEN one clock after PGMEN.
+
+## Slower pull-up gate
+
+The pull-up's gate pull-down (XM4) is now 3 um long instead of 1 um, in the schematic and the
+drawing, so SL rises at a rate set by that device and no longer by the kick from VPGM. The rise
+then takes up to about 60 ns at ss and 125 C, so the benches build the sequencer with a program
+pulse of 20 clocks instead of 10, to keep the middle of the pulse, where the selected current is
+judged, past the rise. The product's pulse is 1000 clocks. With both, the program bench gave
+21.34 mA at ss, 125 C (limit 20) and at most 88.8 uA in an unselected fuse, at fs and -40 C (limit
+100, 50 aimed), with 47.4 uA in the abort run there (`signoff sim signoff/squef.toml program --corner
+fs,ss --at vdd=3.6 --at temp=-40,125`, on every extraction). The 50 uA aim is still missed at -40 C.
+
