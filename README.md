@@ -30,50 +30,60 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 ## Results
 
-Every figure below comes from the local `.ci/run` of commit 8adf797 on a clean clone (2026-12-24),
-which exited 0 after 29.4 minutes with `squef.toml` OPEN on the power-up row alone and
-`squef_core.toml` SIGNOFF PASS. The same check of commit 921ac8f, which changes only docs, took
-28.5 minutes with the same verdicts and the same figures. The whole-macro benches simulate every analog block as transistors, with estimated wire
-loads and the sequencer co-simulated in Icarus. Column 0 (`squef_core`: four cells, their sense
-flip-flop and the VREF generator) is drawn, and every whole-macro run simulates its extraction
-(capacitance only) with the other seven columns as schematic. The datasheet is
-`doc/datasheet.md`. The design review's findings and the run that covers each are in `doc/design_review.rst`.
+Every figure below comes from the local `.ci/run` of commit fde2c32 on a clean clone (2026-12-24),
+which took 79.6 minutes on 8 cores. Every drawn block's configuration ended SIGNOFF PASS except
+`squef_core.toml`, whose planted layout fault no longer applied to the column script (mended in the
+next commit and run on its own, where LVS caught it); `squef.toml` ended FAIL on
+`program_unselected_fast`, which is now listed in `signoff/pending`, and with the power-up row open.
+The whole-macro benches simulate every analog block as transistors, with every drawn block's
+extraction (capacitance only), the wiring between blocks as estimates and the sequencer
+co-simulated in Icarus. The datasheet is `doc/datasheet.md`, and the design review's findings with
+the run that covers each are in `doc/design_review.rst`.
 
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
-| function_tt, function | `macro.errors`, program 0x21, verify, read | 0 bits | 0 | every corner | met, extracted column |
-| read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
-| verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
-| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 50.56 ns (least 43.10) | ss, 2.7 V, 125 C | met, extracted column |
-| column (`squef_core.toml`) | `column.errors`, the drawn column alone | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column (SIGNOFF PASS, with DRC 0 and LVS match) |
-| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.92 mA (28.82 cold) | ss, 3.6 V, 125 C | met, schematic |
-| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 28.89 uA | ss, 3.6 V, -40 C | met, schematic |
-| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 36.03 uA | ff, 3.6 V, -40 C | met, schematic |
-| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 28.89 uA | ss, 3.6 V, -40 C | met, schematic |
-| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extracted column |
+| function_tt, function | `macro.errors`, program 0x21, verify, read | 0 bits | 0 | every corner | met, extractions |
+| read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
+| verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
+| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.50 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions |
+| column (`squef_core.toml`, `squef_col.toml`) | `column.errors`, a drawn column alone | 0 bits | 0 and 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
+| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.34 mA (28.21 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance |
+| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 77.27 uA | ss, 3.6 V, -40 C | met, extractions |
+| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 119.45 uA | ff, 3.6 V, -40 C | missed, extractions (pending) |
+| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 42.54 uA | ss, 3.6 V, -40 C | met, extractions |
+| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extractions |
 | mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met, schematic |
-| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 33.6 mV | tt, 2.7 V, 125 C | met, schematic |
-| read_current | `current.iavg_ma` | at most 2.5 mA | 0.826 mA | tt, 3.3 V, 27 C | met, extracted column |
-| standby | `standby.istby_ua` | at most 2 uA | 0.523 uA | ff, 3.6 V, 125 C | met, schematic |
-| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.315 uA | ff, 3.6 V, 125 C | met, schematic |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.493 uA in the 5 of 6 runs that finish (ss, -40 C) | ff, ss, sf at 3.6 V, -40 and 125 C | open: sf at -40 C stops in ngspice |
+| sense_margin (own row) | `sense_margin.share` | at least 0.5 | 0.815 (up to 0.842) | ff, 2.7 V, -40 C | met, extracted column |
+| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 37.5 mV | tt, 2.7 V, 125 C | met, schematic |
+| read_current | `current.iavg_ma` | at most 2.5 mA | 0.944 mA | tt, 3.3 V, 27 C | met, extractions |
+| standby | `standby.istby_ua` | at most 2 uA | 0.476 uA | ff, 3.6 V, 125 C | met, extractions |
+| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.263 uA | ff, 3.6 V, 125 C | met, extractions |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 3 of 6 runs finish (the three at 125 C) | ff, ss, sf at 3.6 V, -40 and 125 C | open: the runs at -40 C stop in ngspice |
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
-| read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extracted column |
-| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 50.56 ns; 1 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
-| model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 1.338% | ss | met, model against the schematic's transistors |
-| model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.330 and 5.005 kOhm | sf | met, schematic |
+| read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extractions |
+| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 53.50 ns; 6 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
+| model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 0.988% | fs | met, model against the schematic's transistors |
+| model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.336 and 5.005 kOhm | sf | met, schematic |
 | logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met |
 | flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.741 ns, 0.104 ns | slow and fast Liberty, 5% derate | met |
 
-The datasheet's tables are generated from the same run's values.
+The drawn blocks' own rows, each on its extraction at the five corners:
 
-The whole-macro runs include the extraction of `squef_core` (630 wiring capacitors) with every other
-block as schematic, so the rows on the read path are marked "extracted column". signoff's table
-calls these rows "met on the schematic", because most of the macro is schematic. The program,
-standby and power-up figures involve no part of the column's read path and are marked schematic,
-although the same runs also carry the extracted column.
+| configuration | row | limit | worst | where |
+|---|---|---|---|---|
+| `squef_sldrv.toml` | `read_path` | at most 150 Ohm | 134.5 Ohm | ss, 2.7 V, 125 C |
+| `squef_sldrv.toml` | `program_current` | at least 20 mA | 21.95 mA | ss, 3.6 V, 125 C |
+| `squef_rowdrv.toml` | `rwl_up`, `rwl_down` | at most 10 ns | 2.56 and 1.73 ns | ss, 2.7 V, 125 C |
+| `squef_rowdrv.toml` | `wwl_rise`, `wwl_fall` | at least 10 ns | 15.3 and 13.2 ns | ff, 3.6 V, -40 C |
+| `squef_ls.toml` | `ls_delay`, `ls_forced` | at most 5 ns, 1 | 4.34 ns, 1 | ss, 2.7 V, 125 C |
+| `squef_cmp.toml` | `cmp_own` | 0 verdicts | 0 | every corner |
+| `squef_por.toml` | `por_release` | at least 0 V | 18.4 mV | ss, 2.7 V, 125 C |
 
-The open items, with each unmet figure, are listed in `signoff/pending`, which `make test` prints.
+signoff's table calls the whole-macro rows "met on the schematic", because its kind models does not
+tell extractions apart; in those runs every leaf block but the bit cell, fuse state, flip-flop and
+VREF of the schematic columns is its extraction, and those four are extracted within the drawn
+columns. The open items, with each unmet figure, are listed in `signoff/pending`, which `make test`
+prints.
 
 ### Block figures
 
@@ -85,19 +95,17 @@ designing, and from the crossings record.
 | read threshold, `sff_read` | 1.35 to 1.67 kOhm | tt, ss and the four crossings |
 | verify threshold, `sff_read` | 4.98 to 6.20 kOhm | tt, ss and the four crossings |
 | SFF offset sigma, `sff_offset` | 3.5 mV at tt (six seeds), 1.5 to 2 times that at ff | tt, ff |
-| shifter delay, `ls` | 1.42 ns at sf, -40 C, VDDC 1.08 V, VDD 3.6 V; at most 2.16 ns at the crossings | sf, crossings |
+| shifter delay, `ls` | 1.45 ns at sf, -40 C, VDDC 1.08 V, VDD 3.6 V; at most 2.20 ns at the crossings | sf, crossings |
 | selected fuse in one column, `prog_loop` | 24.1 to 29.9 mA at 3.6 V | crossings |
 | other fuses of a column with a fuse blown open, `prog_loop` | 29.6 uA (`prog_blown_next_ua`) | ss, -40 C |
-| power-on release, `por_mc` | 0.83 V (125 C) and 0.68 V (-40 C) at tt, at least 33.6 mV above every shifter's take-over level over 50 samples | tt, 2.7 V |
+| power-on release, `por_mc` | at least 37.5 mV above every shifter's take-over level over 50 samples, in the local CI run of fde2c32 | tt, 2.7 V |
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
 wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
-`doc/crossings.md` (its run of 2026-12-24 07:16 UTC). The SL driver's second DC state in a read, a miss of an earlier run, is mended:
-the bit-line loads' gate now holds the SL pull-down on during every read, and the read path is 70.6
-to 115.2 ohm against 150 ohm. The VREF read tap is still 1.25% short of its final value at SAEN at ff
-with wcs passives, against 1%, and is listed in `signoff/pending`. A smaller VREF decoupling
-capacitor met it but exposed a weakness of the sense flip-flop in the verify bench (see the
-read-tap settling and held-difference failure notes).
+`doc/crossings.md` (its run of 2026-12-24 17:12 UTC, on the schematic, which met every row). With
+the 0.30 pF VREF capacitor the read tap is 0.77% short of its final value at SAEN at ff with wcs
+passives, against 1%. That run came before the SL driver's pull-up gate was made slower, so its
+`prog_loop` figures are those of the former SL driver; it was not run again.
 
 ## Layout
 
@@ -124,8 +132,8 @@ the block alone. The column picture is generated by `layout/plot_core.py` (`make
 
 `layout/floorplan.py` places the drawn blocks as the macro would be assembled, without routing
 between them: the eight columns side by side, the SL drivers below them, the row drivers and
-shifters at the side, the compare, the detector and the sequencer's area from the flow. Its run of
-FLOORPLAN_RUN gives FLOORPLAN_AREA for the whole macro, against 0.0213 mm2 for the 32 bits of the
+shifters at the side, the compare, the detector and the sequencer's die from the flow. With the
+flow of the local CI run of fde2c32 it gives 1589.7 by 197.1 um, 0.313 mm2, for the whole macro, against 0.0213 mm2 for the 32 bits of the
 reference design (Design of Small-Area Dual-Port eFuse OTP Memory IP for Power ICs, section 2 and
 abstract) and the plan's budget of 0.03 mm2. The columns take most of it, because each places its
 flip-flop and resistor row beside its cells rather than below them; the miss is listed in
@@ -172,8 +180,8 @@ that failed is listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | builds the co-simulated sequencer, runs the typical program, verify and read sequence (bench `macro` at tt, about 4 minutes) and prints what it did: the row and word programmed, each programmed fuse's current, PFb's verdict, the word read back, the corner and where the waveforms lie |
-| `make test` | what CI runs: the layout, the unit tests, the sequencer's synthesis check, and `signoff run` on every configuration in `signoff/` (`squef.toml` over every corner, `squef_core.toml` for the drawn column), then `signoff/pending` |
-| `make layout` | draws the column into `build/gds/squef_core.gds` |
+| `make test` | what CI runs: the layout, the unit tests, the sequencer's synthesis check, and `signoff run` on every configuration in `signoff/` (`squef.toml` over every corner, and each drawn block's own configuration beside it), then `signoff/pending` |
+| `make layout` | draws every block into `build/gds/` |
 | `make layout-picture` | writes `doc/squef_core_layout.png` from the drawn column |
 | `make crossings` | runs the block benches at the crossings, outside CI, and writes `doc/crossings.md` |
 
@@ -200,34 +208,30 @@ lets SL down, and commands in that time are ignored.
 
 ## Bench times
 
-Each figure is the mean wall time of one run in the local `.ci/run` of commit 8adf797 on a clean
-clone (2026-12-24), taken from the run folders' file times, with eight runs sharing eight cores. The
-`squef.toml` spec check took 1,577 s and its three faults 112 s, `squef_core.toml` about 1.2
-minutes, and the whole `.ci/run` 29.4 minutes (user time 3.7 hours), against an aim of 30 minutes.
-The margin is thin: the run of commit dc12415, with the same benches but for the column bench's
-solver options and the schematic columns' bit-line estimate, took 31.3 minutes on the same machine.
-About two thirds of a whole-macro run is spent evaluating its 1,460 PSP transistors, and the faster
-solver settings that were tried stopped some reads (see the notes on faster solver settings and on
-the reads' solver stops).
+Each figure is the mean wall time of one run in the local `.ci/run` of commit fde2c32 on a clean
+clone (2026-12-24), taken from the run folders' file times. `make test` runs `squef.toml` on every
+core and the drawn blocks' configurations one after another beside it on two. The `squef.toml`
+spec check took 4,365 s and its three faults 379 s, and the whole `.ci/run` 79.6 minutes, against
+an aim of 30 minutes. The schematic-only block benches of that run (`sffv`, `por_mc`) took about
+three times the seconds of the record before it (6 s and 1.3 s), as did the whole-macro runs, so
+the cost of the added extractions is not separated from the machine's speed in that run. The miss
+is listed in `signoff/pending`.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| `read` (the read row and the 2.5 V stretch) | 40 | 50 |
-| `read` (the 100 mismatch samples) | 100 | 48 |
-| `verify` | 30 | 85 |
-| `macro` | 5 | 139 |
-| `program` (with the fast-corner and abort rows) | 8 | 59 |
-| `current` | 1 | 68 |
-| `standby` | 1 | 44 |
-| `coreoff` | 1 | 21 |
-| `powerup` (the stopped run included) | 6 | 136 |
-| `sffv` | 100 | 6 |
-| `por_mc` | 100 | 1.3 |
-| `por` | 1 | 2 |
-| `model` (command) | 5 | 57 |
-| `logic` (command) | 1 | 0.5 |
-| `flow` (command, three threads) | 1 | 98 |
-| `column` (`squef_core.toml`) | 30 | 15 |
+| `read` (the read row, the 2.5 V stretch and the 100 mismatch samples) | 140 | 134 |
+| `verify` | 30 | 233 |
+| `macro` | 5 | 460 |
+| `program` (with the fast-corner and abort rows) | 8 | 217 |
+| `current` | 1 | 163 |
+| `standby` | 1 | 108 |
+| `coreoff` | 1 | 98 |
+| `powerup` (the stopped runs included) | 6 | 233 |
+| `sffv` | 100 | 18 |
+| `por_mc` | 100 | 3.6 |
+| `sense_margin` | 20 | 20 |
+| `column` (`squef_core.toml`, `squef_col.toml`) | 30 each | 39 and 41 |
+| `sldrv`, `rowdrv`, `ls_own`, `cmp_own`, `por_own` (own configurations) | 20, 20, 20, 5, 20 | 5.5, 2.2, 3.0, 10.9, 3.7 |
 
 ## Repository
 
