@@ -80,9 +80,9 @@ The drawn blocks' own rows, each on its extraction at the five corners:
 | `squef_por.toml` | `por_release` | at least 0 V | 18.4 mV | ss, 2.7 V, 125 C |
 
 signoff's table calls the whole-macro rows "met on the schematic", because its kind models does not
-tell extractions apart; in those runs every leaf block but the bit cell, fuse state, flip-flop and
-VREF of the schematic columns is its extraction, and those four are extracted within the drawn
-columns. The open items, with each unmet figure, are listed in `signoff/pending`, which `make test`
+tell extractions apart. In those runs every drawn block is its extraction, with the cells,
+flip-flops and VREF inside the drawn columns; only the fuse states and the kit's core cells stay
+netlists. The open items, with each unmet figure, are listed in `signoff/pending`, which `make test`
 prints.
 
 ### Block figures
