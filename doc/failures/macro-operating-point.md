@@ -25,3 +25,14 @@ reads (every process corner at -40 C and 2.7 V, all but tt at -40 C and 3.6 V, t
 125 C, tt at 27 C, and 16 mismatch samples at 2.7 V), 6 verifies, 3 macro runs and 2 current
 runs. Do not raise it further without a sweep of
 every corner at -40 C.
+
+## Operating point with every block extracted
+
+Once the shifter, detector, SL driver and row driver extractions all entered the whole-macro runs,
+the macro and read benches at fs, 3.6 V and -40 C lost their operating point: the plain Newton start
+stopped at ngspice's limit of 100 iterations, and dynamic gmin, true gmin and source stepping all
+failed after it. Leaving out either the shifter and detector extractions or the two drivers'
+extractions let it converge, so no one block was at fault. The limit is now 500 (`itl1=500` in
+`signoff/squef.toml`), and an operating-point-only copy of the read bench then converged at all 20
+points of the five corners, 2.7 and 3.6 V, -40 and 125 C. The macro bench then passed at every
+corner. The limit changes how long the start may search, not where it lands.
