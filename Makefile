@@ -7,10 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/squef_seq.vvp build/cosim/squef_seq_pgm20.vvp
 RTL := rtl/squef_seq.sv rtl/squef_seq_cosim.sv
 
-.PHONY: all cosim layout layout-picture test unit rtl-test signoff pending crossings clean
+.PHONY: all cosim layout merged layout-picture test unit rtl-test signoff pending crossings clean
 
 # Main job: program, verify and read one row at the typical corner, then say what happened
-all: cosim layout
+all: cosim layout merged
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt --out build/main
 	$(PYTHON) scripts/squef_report.py build/main
 
@@ -40,6 +40,17 @@ build/gds/%.gds: layout/%.py layout/squef_draw.py
 
 build/gds/squef_col.gds: layout/squef_core.py
 
+# The whole-macro rows simulate Magic's extraction of each drawn block (signoff extract, on the
+# block's own configuration) with its parallel fingers written as the kit's multi-finger devices,
+# which halves the transistors that ngspice evaluates. Every capacitor is kept.
+MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
+
 layout-picture: build/gds/squef_core.gds
 	klayout -zz -r layout/plot_core.py
 
@@ -49,7 +60,7 @@ unit:
 rtl-test:
 	yosys -q -s tests/rtl/synth.ys
 
-signoff: cosim layout
+signoff: cosim layout merged
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit $$?; done
 
 # Block benches at the crossings, outside CI; the record goes to doc/crossings.md.
@@ -65,7 +76,7 @@ pending:
 # their single-threaded DRC and LVS steps fill the cores that the macro's last runs leave idle.
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-test: cosim layout unit rtl-test
+test: cosim layout merged unit rtl-test
 	mkdir -p build/logs
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) > build/logs/squef.log 2>&1 & macro=$$!; \

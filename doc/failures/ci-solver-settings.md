@@ -75,3 +75,21 @@ sets the tolerance now sets 3, the program bench included (at ss, 125 C, 3.6 V i
 28.63 uA against 21.92 mA and 28.38 uA with ngspice's 1, in 58 s instead of 76 s). The benches run
 KLU and the Thevenin sources for the sequencer's outputs. The README gives the CI run that is the
 record, with its time and bench times.
+
+## Fingers of the drawn blocks
+
+With every block drawn, the local `.ci/run` of fde2c32 took 79.6 minutes, and a read took 134 s
+against about 45 s before. Magic writes every finger of a drawn transistor as a device of its own:
+a whole-macro run held 2,308 transistors from the extractions instead of some 1,050, of which the
+eight SL drivers' 600 um pull-ups were 480 fingers of 10 um and the 32 program NMOS 512. Each is a
+PSP evaluation at every Newton iteration, and loading the devices is most of a run's time.
+
+The whole-macro rows now simulate the same extractions with the fingers that share all four nets,
+their length and their width written as one device of the kit's multi-finger form (w the sum, ng
+the count, areas and perimeters summed on each side), by `scripts/merge_fingers.py` from the
+netlist that `signoff extract` writes on each block's own configuration; every capacitor stays. The
+blocks' own configurations still simulate Magic's netlist as it is. On the read at ff, -40 C and
+2.5 V of that CI run, started together on an idle machine, the merged netlists (1,053 transistors)
+took 70.3 s against 108.4 s, with 1,203 time points against 1,181, DOUT 0xA5 and 0x5A in both, and
+the same access time, 46.869 ns. The program bench at ff, -40 C, 3.6 V gave 119.97 uA in the
+unselected fuses against 119.45 uA in that CI run.

@@ -70,3 +70,28 @@ judged, past the rise. The product's pulse is 1000 clocks. With both, the progra
 100, 50 aimed), with 47.4 uA in the abort run there (`signoff sim signoff/squef.toml program --corner
 fs,ss --at vdd=3.6 --at temp=-40,125`, on every extraction). The 50 uA aim is still missed at -40 C.
 
+
+## Weaker pull-up gate pull-up (attempt on program_unselected_fast)
+
+The own row program_unselected_fast (ff and fs) stood at 119.45 uA at ff, -40 C in the local CI run
+of fde2c32, in r0c7 to r2c7 as the selected SL falls at the end of the pulse. A run with the SL and
+the pull-up gate saved (ff, -40 C, 3.6 V, merged extractions) shows PG rising at about 0.17 V/ns
+through XM3 (0.4/0.4 um), SL falling from 3.1 V to 0 V in about 7 ns once PG passes 1.6 V, at up
+to 0.55 V/ns, and WWL falling 1 ns after SL reaches 0 V; 120 uA is about 0.22 pF on each cell node
+at that slope.
+
+XM3 at 0.3/0.6 um (half the drive) was tried in the extraction of the same runs:
+
+| corner | temp | XM3 0.4/0.4 um | XM3 0.3/0.6 um |
+|---|---|---|---|
+| ff | -40 C | 120.0 uA, SL down 1 ns before WWL falls | 67.6 uA, SL reaches 10% 1 ns after WWL's half swing |
+| ss | 125 C | 51.4 uA | 25.9 uA; WWL falls first, SL rises to VPGM and falls some 60 ns later |
+| ss | -40 C | 77.27 uA (CI run of fde2c32) | 103.4 uA, at 666.7 ns, after WWL has fallen |
+| fs | -40 C | 88.8 uA (CI run of fde2c32) | 92.9 uA, after WWL has fallen |
+
+Where WWL falls while the pull-up is still partly on, the selected cell stops sinking the loop
+current and SL steps up towards VPGM within a few ns, which drives the same edge current through the
+column's other cells; at ss, -40 C this broke the locked program_unselected row. XM3 is back at
+0.4/0.4 um. A slower SL fall needs more time between SL and WWL falling than the plan's one clock,
+for example a release of two or three clocks in the sequencer, so that SL is down at every corner
+before WWL falls. That is not built; program_unselected_fast stays in signoff/pending.
