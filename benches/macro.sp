@@ -25,10 +25,10 @@ SQUEF whole-macro sequence
 * programmed (0x21), the first command loading PD by a read of the intact row. The row is then
 * verified, which fails on r1c5, and read.
 .param t0={tclk/2+2n}
-.param tp1={t0+3*tclk} tp2={t0+37*tclk} tv={t0+70*tclk} tr={t0+75*tclk} tend={t0+78.5*tclk}
+.param tp1={t0+3*tclk} tp2={t0+41*tclk} tv={t0+78*tclk} tr={t0+83*tclk} tend={t0+86.5*tclk}
 
 * Supply: programming at 3.6 V, verify and read at the corner's supply
-vvdd vdd 0 pwl(0 {vdd} {t0+tclk} {vdd} {t0+2*tclk} 3.6 {t0+68*tclk} 3.6 {t0+69*tclk} {vdd})
+vvdd vdd 0 pwl(0 {vdd} {t0+tclk} {vdd} {t0+2*tclk} 3.6 {t0+76*tclk} 3.6 {t0+77*tclk} {vdd})
 vvddc vddc 0 {vddc}
 vclk clk_source 0 pulse(0 {vddc} {tclk/2} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 

@@ -15,7 +15,7 @@ SQUEF programming bench
 .include include/inputs.inc
 
 .param t0={tclk/2+2n}
-.param tp={t0+6*tclk} tend={t0+38*tclk}
+.param tp={t0+6*tclk} tend={t0+42*tclk}
 
 * Abort. With abort=1, RSTn falls in the middle of the pulse (its eleventh clock), which clears every
 * control of the pulse at once, and the fuse currents of that shutdown are judged.

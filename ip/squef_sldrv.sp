@@ -8,7 +8,7 @@
 * kept slow, because every SL edge charges the cells of the column through their fuses.
 XM1 PGB SLENB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the second stage only
 XM2 PGB SLENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off in standby, kept small
-XM3 PG PGB VDD VDD sg13_hv_pmos w=0.4u l=0.4u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; sets the SL fall, which must end within the clock before WWL falls
+XM3 PG PGB VDD VDD sg13_hv_pmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, sets the SL fall, which must end within the five release clocks before WWL falls
 XM4 PG PGB VSS VSS sg13_hv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, sets the SL rise, slow enough that the column's other fuses see little edge current
 
 * bleed

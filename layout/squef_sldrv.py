@@ -142,7 +142,7 @@ for index in range(0, PULLDOWN_FINGERS + 1, 2):
 X0 = pullup_end + 5.5
 pmos = [
     (2, 0.4, ["SLENB"], ["VDD", "PGB"]),
-    (0.4, 0.4, ["PGB"], ["VDD", "PG"]),
+    (0.3, 0.8, ["PGB"], ["VDD", "PG"]),
     (0.3, 4, ["SL"], ["VDD", "SLB"]),
     (0.5, 0.4, ["SLB"], ["VDD", "SLH"]),
     (1.5, 0.4, ["SLH", "SLEN", "SLREL"], ["VDD", None, None, "NG"]),

@@ -2,6 +2,7 @@
 
 module squef_seq #(
   parameter int PGM_CYCLES = 1000,
+  parameter int RELEASE_CYCLES = 5,
   parameter int SETTLE_CYCLES = 8
 ) (
   input  logic       CLK,
@@ -26,7 +27,8 @@ module squef_seq #(
   output logic       BUSY
 );
 
-  localparam int COUNT_BITS = $clog2((PGM_CYCLES > SETTLE_CYCLES ? PGM_CYCLES : SETTLE_CYCLES) + 1);
+  localparam int LONGEST = PGM_CYCLES > SETTLE_CYCLES ? PGM_CYCLES : SETTLE_CYCLES;
+  localparam int COUNT_BITS = $clog2((LONGEST > RELEASE_CYCLES ? LONGEST : RELEASE_CYCLES) + 1);
 
   typedef enum logic [3:0] {
     IDLE,
@@ -116,9 +118,11 @@ module squef_seq #(
                  else next = IDLE;
       WORDLINE:  next = PULSE;
       PULSE:     if (count == 0) next = RELEASE;
+      // WWL stays up while the selected SL falls through its driver's slow pull-up gate, so the
+      // program loop takes SL down and SL never steps back up to VPGM when WWL lets go.
+      RELEASE:   if (count == 0) next = SETTLE;
       // Hold off the next command while the SL driver lets SL down through its bleed, because a
       // read that starts before its pull-down is back sees a read path of several kOhm.
-      RELEASE:   next = SETTLE;
       SETTLE:    if (count == 0) next = IDLE;
       default:   next = IDLE;
     endcase
@@ -152,9 +156,11 @@ module squef_seq #(
 
       if (next == PULSE && state != PULSE)
         count <= COUNT_BITS'(PGM_CYCLES - 1);
+      else if (next == RELEASE && state != RELEASE)
+        count <= COUNT_BITS'(RELEASE_CYCLES - 1);
       else if (next == SETTLE && state != SETTLE)
         count <= COUNT_BITS'(SETTLE_CYCLES - 1);
-      else if ((state == PULSE || state == SETTLE) && count != 0)
+      else if ((state == PULSE || state == RELEASE || state == SETTLE) && count != 0)
         count <= count - 1'b1;
     end
 
@@ -194,7 +200,7 @@ module squef_seq #(
       WWLEN           <= writing ? 4'b0001 << next_row : '0;
       SLREL           <= writing ? ~(8'b1 << next_column) : '0;
       SLEN            <= next == PULSE ? 8'b1 << next_column : '0;
-      // The header stays on for the clock after SL, so SL falls through its own slow driver and
+      // The header stays on for the clocks after SL, so SL falls through its own slow driver and
       // not with VPGM, whose collapse would push edge current through the column's other fuses.
       PGMEN           <= next == PULSE || next == RELEASE;
       BUSY            <= next != IDLE;

@@ -79,8 +79,9 @@ time below until the next read. BUSY falls one clock after SAEN falls, when DOUT
 
 PGM with DIN = 1 programs one bit. The sequencer first loads its program-data register PD by a read
 of the addressed row, unless PD already holds that row. It then raises the row's program word line,
-the column's SL driver and the program header for the pulse (1000 clocks, 20 us), releases them in
-order, and holds BUSY for eight more clocks while SL discharges.
+the column's SL driver and the program header for the pulse (1000 clocks, 20 us), releases the SL
+driver first and the word line and header five clocks later, once SL has come down through the
+driver's slow pull-up gate, and holds BUSY for eight more clocks while SL discharges.
 
 RD with TM_EN = 1 verifies the row at the stricter tap and compares the eight bits with PD. A
 verify develops one clock longer than a read. PFb is driven during the clock after SAEN and is valid

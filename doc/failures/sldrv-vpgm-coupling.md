@@ -91,7 +91,24 @@ XM3 at 0.3/0.6 um (half the drive) was tried in the extraction of the same runs:
 
 Where WWL falls while the pull-up is still partly on, the selected cell stops sinking the loop
 current and SL steps up towards VPGM within a few ns, which drives the same edge current through the
-column's other cells; at ss, -40 C this broke the locked program_unselected row. XM3 is back at
-0.4/0.4 um. A slower SL fall needs more time between SL and WWL falling than the plan's one clock,
-for example a release of two or three clocks in the sequencer, so that SL is down at every corner
-before WWL falls. That is not built; program_unselected_fast stays in signoff/pending.
+column's other cells; at ss, -40 C this broke the locked program_unselected row. A slower SL fall
+therefore needs more time between SL and WWL falling than the plan's one clock.
+
+## Five release clocks and a slower pull-up gate pull-up (fix)
+
+The sequencer now holds WWL and the header for RELEASE_CYCLES (5) clocks after SL's enable falls,
+instead of one, and XM3 is 0.3/0.8 um (about 2.7 times weaker than 0.4/0.4 um), in the schematic
+and the drawing (`signoff run signoff/squef_sldrv.toml` SIGNOFF PASS, DRC 0, LVS match). SL then
+falls through the program loop while the selected cell still sinks it, over 13 to 30 ns, and is
+down at least 35 ns before WWL falls at every corner run. Program bench, merged extractions, 3.6 V,
+with the new sequencer image:
+
+| corner | temp | SL 90% to 10% | WWL half swing | `program.isel_ma` | `program.iunsel_ua` |
+|---|---|---|---|---|---|
+| ff | -40 C | 655.1 to 668.6 ns | 738.5 ns | 31.45 | 51.9 (r0c7, as SL falls) |
+| ss | 125 C | 674.6 to 704.6 ns | 743.6 ns | 21.41 | 21.8 (r0c7, as SL falls) |
+| ss | -40 C | 657.1 to 673.6 ns | 741.1 ns | 28.23 | 43.5 (row 3, as SL rises) |
+| fs | -40 C | 656.1 to 671.6 ns | 739.0 ns | 29.10 | 48.4 (row 3, as SL rises) |
+
+A program command takes four clocks more (80 ns against a 20 us pulse); the logic bench counts the
+release clocks, and the program and macro benches end four and eight clocks later.
