@@ -139,9 +139,13 @@ README gives the CI run's figures.
    * - 16
      - Unselected fuses reached 84 to 90 uA at the WWL and SL edges at every corner.
      - risks program_unselected
-     - Slower WWL final stage (2 um over 1 um) and slower SL pull-up gate.
+     - Slower WWL final stage (2 um over 1 um) and slower SL pull-up gate. With the SL driver drawn,
+       its pull-up gate's pull-up is 0.3/0.8 um and the sequencer holds WWL for five clocks after
+       SL's enable falls, so SL falls through the loop before WWL lets go (SL-driver VPGM-coupling
+       failure note).
      - Rows program_unselected (ss) and program_unselected_fast (ff, fs), ``program`` bench at 3.6 V,
-       -40 and 125 C: 27.0 to 36.8 uA in the runs made while designing.
+       -40 and 125 C, on every extraction: at most 43.42 uA (ss) and 51.90 uA (ff, -40 C) in the
+       local CI run of b340f92.
    * - 17
      - The loads drew about 2.8 mA for about 50 ns a read at tt, 3.3 V, and RWL fell with the loads
        on, so BL swung to VDD (1.83 mA average).
@@ -291,5 +295,8 @@ README gives the CI run's figures.
        the project's own run.
      - risks the 30-minute aim
      - The drawn blocks' configurations run beside the whole macro's, so that their single-threaded
-       DRC and LVS steps fill idle cores. No row, corner or sample was dropped.
-     - CI's total in the README.
+       DRC and LVS steps fill idle cores. The whole-macro runs simulate the extractions with their
+       parallel fingers written as multi-finger kit devices (1,053 transistors instead of 2,308),
+       which took a read from 134 s to 76 s. No row, corner or sample was dropped.
+     - CI's total in the README: 55.0 minutes in the local CI run of b340f92, still over the aim;
+       ``ci_time`` in ``signoff/pending``.

@@ -6,24 +6,27 @@ Vddc vddc 0 {vddc}
 
 * core-side enables through the core's output resistance
 * Row 0 of column A is programmed first: WWL0 and the header go on at 20 ns, column B is released
-* at 30 ns, SL A goes on at 60 ns, and all go off again in reverse order from 200 ns. The fuse of
-* that cell blows open during the pulse. Row 1 of column B is then programmed the same way from
-* 300 ns, with column A released, so the intact fuse of row 1 in column A sees whatever SL A kept.
+* at 30 ns, SL A goes on at 60 ns and off at 300 ns, and WWL0, the header and column B's release
+* go off 90 to 100 ns later, as the sequencer's five release clocks hold them. The fuse of that cell
+* blows open during the pulse. Row 1 of column B is then programmed the same way from 600 ns, 300 ns
+* after SL A's enable fell, the least spacing that the sequencer's release, settle, capture and
+* word-line clocks allow, with column A released, so the intact fuse of row 1 in column A sees
+* whatever SL A and its pull-up gate kept.
 .param vc={vddc}
-Vwwl0 wwl0c 0 PWL(0 0 20n 0 20.2n {vc} 240n {vc} 240.2n 0)
-Vwwl0b wwl0cb 0 PWL(0 {vc} 20n {vc} 20.2n 0 240n 0 240.2n {vc})
-Vwwl1 wwl1c 0 PWL(0 0 300n 0 300.2n {vc} 520n {vc} 520.2n 0)
-Vwwl1b wwl1cb 0 PWL(0 {vc} 300n {vc} 300.2n 0 520n 0 520.2n {vc})
-Vhdr hdrc 0 PWL(0 0 20n 0 20.2n {vc} 240n {vc} 240.2n 0 300n 0 300.2n {vc} 520n {vc} 520.2n 0)
-Vhdrb hdrcb 0 PWL(0 {vc} 20n {vc} 20.2n 0 240n 0 240.2n {vc} 300n {vc} 300.2n 0 520n 0 520.2n {vc})
-Vsla slac 0 PWL(0 0 60n 0 60.2n {vc} 200n {vc} 200.2n 0)
-Vslab slacb 0 PWL(0 {vc} 60n {vc} 60.2n 0 200n 0 200.2n {vc})
-Vrela relac 0 PWL(0 0 310n 0 310.2n {vc} 510n {vc} 510.2n 0)
-Vrelab relacb 0 PWL(0 {vc} 310n {vc} 310.2n 0 510n 0 510.2n {vc})
-Vslb slbc 0 PWL(0 0 340n 0 340.2n {vc} 480n {vc} 480.2n 0)
-Vslbb slbcb 0 PWL(0 {vc} 340n {vc} 340.2n 0 480n 0 480.2n {vc})
-Vrelb relbc 0 PWL(0 0 30n 0 30.2n {vc} 230n {vc} 230.2n 0)
-Vrelbb relbcb 0 PWL(0 {vc} 30n {vc} 30.2n 0 230n 0 230.2n {vc})
+Vwwl0 wwl0c 0 PWL(0 0 20n 0 20.2n {vc} 400n {vc} 400.2n 0)
+Vwwl0b wwl0cb 0 PWL(0 {vc} 20n {vc} 20.2n 0 400n 0 400.2n {vc})
+Vwwl1 wwl1c 0 PWL(0 0 600n 0 600.2n {vc} 820n {vc} 820.2n 0)
+Vwwl1b wwl1cb 0 PWL(0 {vc} 600n {vc} 600.2n 0 820n 0 820.2n {vc})
+Vhdr hdrc 0 PWL(0 0 20n 0 20.2n {vc} 400n {vc} 400.2n 0 600n 0 600.2n {vc} 820n {vc} 820.2n 0)
+Vhdrb hdrcb 0 PWL(0 {vc} 20n {vc} 20.2n 0 400n 0 400.2n {vc} 600n {vc} 600.2n 0 820n 0 820.2n {vc})
+Vsla slac 0 PWL(0 0 60n 0 60.2n {vc} 300n {vc} 300.2n 0)
+Vslab slacb 0 PWL(0 {vc} 60n {vc} 60.2n 0 300n 0 300.2n {vc})
+Vrela relac 0 PWL(0 0 610n 0 610.2n {vc} 810n {vc} 810.2n 0)
+Vrelab relacb 0 PWL(0 {vc} 610n {vc} 610.2n 0 810n 0 810.2n {vc})
+Vslb slbc 0 PWL(0 0 640n 0 640.2n {vc} 780n {vc} 780.2n 0)
+Vslbb slbcb 0 PWL(0 {vc} 640n {vc} 640.2n 0 780n 0 780.2n {vc})
+Vrelb relbc 0 PWL(0 0 30n 0 30.2n {vc} 390n {vc} 390.2n 0)
+Vrelbb relbcb 0 PWL(0 {vc} 30n {vc} 30.2n 0 390n 0 390.2n {vc})
 Rwwl0 wwl0c wwl0in 1k
 Rwwl0b wwl0cb wwl0inb 1k
 Rwwl1 wwl1c wwl1in 1k
@@ -129,8 +132,8 @@ XRblb blb 0 Rparasitic R=100
 set num_threads=1
 option method=gear reltol=1e-4
 save vdd vpgm sla slafar ftsel ftbit0 xbit0.n vsel#branch vun1#branch vun2#branch vun3#branch vrow0#branch vrow1#branch
-echo "prog_loop: running 560 ns"
-tran 0.05n 560n
+echo "prog_loop: running 860 ns"
+tran 0.05n 860n
 
 * selected fuse current, before the fuse blows
 meas tran isel avg vsel#branch from=110n to=160n
@@ -153,7 +156,7 @@ echo "prog_rheader_ohm = $&prog_rheader_ohm"
 * The peak comes from the SL and WWL edges charging each unselected cell, not from a program current.
 let iun = max(max(abs(vun1#branch), abs(vun2#branch)), max(abs(vun3#branch), abs(vrow0#branch)))
 meas tran iunavg avg iun from=110n to=160n
-meas tran iunmax max iun from=0 to=290n
+meas tran iunmax max iun from=0 to=590n
 let prog_iunsel_na = iunavg*1e9
 let prog_iunsel_peak_ua = iunmax*1e6
 echo "prog_iunsel_na = $&prog_iunsel_na"
@@ -166,12 +169,12 @@ let prog_sl_on_ns = (tslon-60.1n)*1e9
 echo "prog_sl_on_ns = $&prog_sl_on_ns"
 
 * blown fuse, SL A left behind it, and the intact fuse of row 1 in the next program
-meas tran iopen find vsel#branch at=195n
+meas tran iopen find vsel#branch at=295n
 let prog_blown_ua = abs(iopen)*1e6
 echo "prog_blown_ua = $&prog_blown_ua"
-meas tran prog_blown_sl_v find v(sla) at=290n
+meas tran prog_blown_sl_v find v(sla) at=590n
 let inext = abs(vun1#branch)
-meas tran inextmax max inext from=290n to=560n
+meas tran inextmax max inext from=590n to=860n
 let prog_blown_next_ua = inextmax*1e6
 echo "prog_blown_next_ua = $&prog_blown_next_ua"
 .endc

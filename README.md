@@ -30,11 +30,10 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 ## Results
 
-Every figure below comes from the local `.ci/run` of commit fde2c32 on a clean clone (2026-12-24),
-which took 79.6 minutes on 8 cores. Every drawn block's configuration ended SIGNOFF PASS except
-`squef_core.toml`, whose planted layout fault no longer applied to the column script (mended in the
-next commit and run on its own, where LVS caught it); `squef.toml` ended FAIL on
-`program_unselected_fast`, which is now listed in `signoff/pending`, and with the power-up row open.
+Every figure below comes from the local `.ci/run` of commit b340f92 on a clean clone (2026-12-24,
+empty HOME), which took 55.0 minutes on 8 cores and exited 0. Every drawn block's configuration
+ended SIGNOFF PASS; `squef.toml` ended SIGNOFF OPEN with 25 of 26 rows met and the power-up row open
+(listed in `signoff/pending`), and its three planted faults were caught.
 The whole-macro benches simulate every analog block as transistors, with every drawn block's
 extraction (capacitance only), the wiring between blocks as estimates and the sequencer
 co-simulated in Icarus. The datasheet is `doc/datasheet.md`, and the design review's findings with
@@ -45,27 +44,27 @@ the run that covers each are in `doc/design_review.rst`.
 | function_tt, function | `macro.errors`, program 0x21, verify, read | 0 bits | 0 | every corner | met, extractions |
 | read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
 | verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
-| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.50 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions |
+| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.49 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions |
 | column (`squef_core.toml`, `squef_col.toml`) | `column.errors`, a drawn column alone | 0 bits | 0 and 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
-| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.34 mA (28.21 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance |
-| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 77.27 uA | ss, 3.6 V, -40 C | met, extractions |
-| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 119.45 uA | ff, 3.6 V, -40 C | missed, extractions (pending) |
-| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 42.54 uA | ss, 3.6 V, -40 C | met, extractions |
+| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.42 mA (28.23 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance |
+| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 43.42 uA | ss, 3.6 V, -40 C | met, extractions |
+| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 51.90 uA | ff, 3.6 V, -40 C | met, extractions (50 uA aim missed by 1.9 uA) |
+| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 43.42 uA | ss, 3.6 V, -40 C | met, extractions |
 | mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extractions |
 | mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met, schematic |
 | sense_margin (own row) | `sense_margin.share` | at least 0.5 | 0.815 (up to 0.842) | ff, 2.7 V, -40 C | met, extracted column |
-| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 37.5 mV | tt, 2.7 V, 125 C | met, schematic |
+| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 36.2 mV | tt, 2.7 V, 125 C | met, schematic |
 | read_current | `current.iavg_ma` | at most 2.5 mA | 0.944 mA | tt, 3.3 V, 27 C | met, extractions |
-| standby | `standby.istby_ua` | at most 2 uA | 0.476 uA | ff, 3.6 V, 125 C | met, extractions |
-| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.263 uA | ff, 3.6 V, 125 C | met, extractions |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 3 of 6 runs finish (the three at 125 C) | ff, ss, sf at 3.6 V, -40 and 125 C | open: the runs at -40 C stop in ngspice |
+| standby | `standby.istby_ua` | at most 2 uA | 0.467 uA | ff, 3.6 V, 125 C | met, extractions |
+| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.254 uA | ff, 3.6 V, 125 C | met, extractions |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 4 of 6 runs finish, at most 0.436 uA (ff, -40 C) | ff, ss, sf at 3.6 V, -40 and 125 C | open: ss and sf at -40 C stop in ngspice |
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extractions |
-| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 53.50 ns; 6 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
+| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 53.49 ns; 6 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
 | model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 0.988% | fs | met, model against the schematic's transistors |
 | model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.336 and 5.005 kOhm | sf | met, schematic |
 | logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met |
-| flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.741 ns, 0.104 ns | slow and fast Liberty, 5% derate | met |
+| flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.757 ns, 0.124 ns | slow and fast Liberty, 5% derate | met |
 
 The drawn blocks' own rows, each on its extraction at the five corners:
 
@@ -96,16 +95,17 @@ designing, and from the crossings record.
 | verify threshold, `sff_read` | 4.98 to 6.20 kOhm | tt, ss and the four crossings |
 | SFF offset sigma, `sff_offset` | 3.5 mV at tt (six seeds), 1.5 to 2 times that at ff | tt, ff |
 | shifter delay, `ls` | 1.45 ns at sf, -40 C, VDDC 1.08 V, VDD 3.6 V; at most 2.20 ns at the crossings | sf, crossings |
-| selected fuse in one column, `prog_loop` | 24.1 to 29.9 mA at 3.6 V | crossings |
-| other fuses of a column with a fuse blown open, `prog_loop` | 29.6 uA (`prog_blown_next_ua`) | ss, -40 C |
-| power-on release, `por_mc` | at least 37.5 mV above every shifter's take-over level over 50 samples, in the local CI run of fde2c32 | tt, 2.7 V |
+| selected fuse in one column, `prog_loop` | 22.6 to 29.5 mA at 3.6 V | crossings |
+| other fuses of a column with a fuse blown open, `prog_loop` | 29.4 to 65.0 uA (`prog_blown_next_ua`, at the next program 300 ns after SL's enable fell; 65.0 uA at fast and hot) | crossings |
+| power-on release, `por_mc` | at least 36.2 mV above every shifter's take-over level over 50 samples, in the local CI run of b340f92 | tt, 2.7 V |
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
 wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
-`doc/crossings.md` (its run of 2026-12-24 17:12 UTC, on the schematic, which met every row). With
-the 0.30 pF VREF capacitor the read tap is 0.77% short of its final value at SAEN at ff with wcs
-passives, against 1%. That run came before the SL driver's pull-up gate was made slower, so its
-`prog_loop` figures are those of the former SL driver; it was not run again.
+`doc/crossings.md` (its run of 2026-12-24 23:59 UTC, on the schematic,
+which met every row). With the 0.30 pF VREF capacitor the read tap is 0.77% short of its final value
+at SAEN at ff with wcs passives, against 1%. The `prog_loop` bench now holds SL for 240 ns, WWL
+for 100 ns after SL's enable falls and the next program 300 ns after it, as the sequencer does,
+because SL takes up to 54 ns to rise through the slower pull-up gate and falls over up to 30 ns.
 
 ## Layout
 
@@ -127,18 +127,22 @@ netlist as it is. The column picture is generated by `layout/plot_core.py` (`mak
 |---|---|---|---|---|---|
 | `squef_core`, column 0 with VREF | `squef_core.py` | 1 | 169.0 by 107.5 um | 18174 um2 | `column` (`squef_core.toml`) |
 | `squef_col`, columns 1 to 7 | `squef_col.py` | 7 | 152.5 by 107.5 um | 16402 um2 | `column` (`squef_col.toml`) |
-| `squef_sldrv` | `squef_sldrv.py` | 8 | 107.3 by 37.0 um | 3971 um2 | `read_path`, `program_current` |
+| `squef_sldrv` | `squef_sldrv.py` | 8 | 107.7 by 37.0 um | 3985 um2 | `read_path`, `program_current` |
 | `squef_rowdrv` | `squef_rowdrv.py` | 4 | 23.8 by 12.8 um | 306 um2 | `rwl_up`, `rwl_down`, `wwl_rise`, `wwl_fall` |
 | `squef_ls` | `squef_ls.py` | 38 | 33.7 by 11.6 um | 393 um2 | `ls_delay`, `ls_forced` |
 | `squef_cmp` | `squef_cmp.py` | 1 | 204.0 by 16.9 um | 3457 um2 | `cmp_own` |
 | `squef_por` | `squef_por.py` | 1 | 104.4 by 26.6 um | 2777 um2 | `por_release` |
+
+The blocks take 215,247 um2 in all (0.215 mm2) with the sequencer's 167.3 um square die from the flow
+of the local CI run of b340f92 (28,000 um2), as `layout/floorplan.py` prints them.
 
 ![floorplan](doc/squef_floorplan.png)
 
 `layout/floorplan.py` places the drawn blocks as the macro would be assembled, without routing
 between them: the eight columns side by side, the SL drivers below them, the row drivers and
 shifters at the side, the compare, the detector and the sequencer's die from the flow. With the
-flow of the local CI run of fde2c32 it gives 1589.7 by 197.1 um, 0.313 mm2, for the whole macro, against 0.0213 mm2 for the 32 bits of the
+flow of the local CI run of b340f92 it gives 1588.5 by 195.9 um, 0.311 mm2, for the whole macro,
+against 0.0213 mm2 for the 32 bits of the
 reference design (Design of Small-Area Dual-Port eFuse OTP Memory IP for Power ICs, section 2 and
 abstract) and the plan's budget of 0.03 mm2. The columns take most of it, because each places its
 flip-flop and resistor row beside its cells rather than below them; the miss is listed in
@@ -213,30 +217,30 @@ lets SL down, and commands in that time are ignored.
 
 ## Bench times
 
-Each figure is the mean wall time of one run in the local `.ci/run` of commit fde2c32 on a clean
-clone (2026-12-24), taken from the run folders' file times. `make test` runs `squef.toml` on every
-core and the drawn blocks' configurations one after another beside it on two. The `squef.toml`
-spec check took 4,365 s and its three faults 379 s, and the whole `.ci/run` 79.6 minutes, against
-an aim of 30 minutes. The schematic-only block benches of that run (`sffv`, `por_mc`) took about
-three times the seconds of the record before it (6 s and 1.3 s), as did the whole-macro runs, so
-the cost of the added extractions is not separated from the machine's speed in that run. The miss
-is listed in `signoff/pending`.
+Each figure is the mean wall time of one run in the local `.ci/run` of commit b340f92 on a clean
+clone (2026-12-24, empty HOME), taken from the run folders' file times. `make test` runs
+`squef.toml` on every core and the drawn blocks' configurations one after another beside it on two.
+The `squef.toml` spec check took 2,759 s and its three faults 307 s, and the whole `.ci/run` 55.0
+minutes, against an aim of 30 (25 on this machine); the simulations alone took about 24,400 s of
+CPU (about 407 CPU-minutes, against an aim of 200). The run before, of fde2c32, took 79.6 minutes
+with the extractions' fingers as separate devices (read 134 s, verify 233 s, macro 460 s a run).
+The miss is listed in `signoff/pending`.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| `read` (the read row, the 2.5 V stretch and the 100 mismatch samples) | 140 | 134 |
-| `verify` | 30 | 233 |
-| `macro` | 5 | 460 |
-| `program` (with the fast-corner and abort rows) | 8 | 217 |
-| `current` | 1 | 163 |
-| `standby` | 1 | 108 |
-| `coreoff` | 1 | 98 |
-| `powerup` (the stopped runs included) | 6 | 233 |
-| `sffv` | 100 | 18 |
-| `por_mc` | 100 | 3.6 |
-| `sense_margin` | 20 | 20 |
-| `column` (`squef_core.toml`, `squef_col.toml`) | 30 each | 39 and 41 |
-| `sldrv`, `rowdrv`, `ls_own`, `cmp_own`, `por_own` (own configurations) | 20, 20, 20, 5, 20 | 5.5, 2.2, 3.0, 10.9, 3.7 |
+| `read` (the read row, the 2.5 V stretch and the 100 mismatch samples) | 140 | 75.7 |
+| `verify` | 30 | 165.9 |
+| `macro` | 5 | 257.3 |
+| `program` (with the fast-corner and abort rows) | 8 | 140.5 |
+| `current` | 1 | 89.9 |
+| `standby` | 1 | 60.5 |
+| `coreoff` | 1 | 55.1 |
+| `powerup` (the stopped runs included) | 6 | 181.0 |
+| `sffv` | 100 | 12.9 |
+| `por_mc` | 100 | 3.8 |
+| `sense_margin` | 20 | 15.6 |
+| `column` (`squef_core.toml`, `squef_col.toml`) | 30 each | 50.0 and 43.0 |
+| `sldrv`, `rowdrv`, `ls_own`, `cmp_own`, `por_own` (own configurations) | 20, 20, 20, 5, 20 | 6.5, 2.4, 3.4, 8.8, 5.1 |
 
 ## Repository
 

@@ -125,6 +125,7 @@ than 0.3 mV.
 | 15 | as 12 with the extracted shifter and detector layouts | four runs finish (ss at -40 C, 0.296 uA); ff at -40 C stops at 0.937 ms (rwlen0), sf at -40 C at 5.1 us (xbuf_rwlen0.net1) |
 | 16 | circuit: as 12 with PGMOK's pull-up made weak, so that PGMOK rises over 200 ns | ff at -40 C stops at 0.935 ms, the same time point, before PGMOK moves; not kept |
 | 17 | as 12 with breakpoints every 100 ns instead of 1 us through the release | ff and sf at -40 C still running after 15 minutes each, five times the usual run, and ended there |
+| 18 | as 12 with every drawn block's extraction, parallel fingers merged (local CI run of b340f92) | four runs finish: ff at -40 C 0.436 uA and the three at 125 C; ss at -40 C stops at 1.0096 ms (rwlen0), sf at -40 C at 1.2894 ms (rwlen1) |
 
 Runs 12 and 14 are `signoff sim signoff/squef.toml powerup --corner ff,ss,sf --at vdd=3.6 --at
 temp=-40,125`, on the schematic, and run 15 is the same with the layout keys of both blocks. The
@@ -147,3 +148,7 @@ them, and the detector's throw, which also stopped one block mismatch run taken 
 | ss | stops at 5.2 us (xbuf_rwlen0.net1) | 0.383 uA |
 | ff | stops at 0.935 ms (rwlen0) | 0.149 uA |
 | sf | stops at 1.002 ms (rwlen1) | 0.361 uA |
+
+In the local CI run of b340f92 (every drawn block's extraction with its parallel fingers merged,
+run 18) four of the six runs finish: ff at -40 C with 0.436 uA, and ff, ss and sf at 125 C with at
+most 0.281 uA. ss and sf at -40 C still stop at the detector's throw, on the row-enable nets.

@@ -112,3 +112,12 @@ with the new sequencer image:
 
 A program command takes four clocks more (80 ns against a 20 us pulse); the logic bench counts the
 release clocks, and the program and macro benches end four and eight clocks later.
+
+The slower pull-up gate also rises more slowly once SL is down. In the crossings' `prog_loop`
+bench, whose next program turned the header back on 100 ns after SL's enable fell, the intact fuse
+of the next row in that column carried up to 1.5 mA at the two fast crossings (`prog_blown_next_ua`,
+a `make crossings` run of b340f92's circuits at 23:45 UTC, not kept), as the rising VPGM met a pull-up whose gate was not yet at VDD. The sequencer
+cannot start a pulse sooner than 300 ns after SL's enable falls (five release, eight settle, one
+capture and one word-line clock), and the bench now keeps that spacing and the five release clocks:
+29.4 to 65.0 uA (`signoff sim crossings/squef_crossings.toml prog_loop`, every crossing). A
+sequencer with a shorter settle would bring this back.
