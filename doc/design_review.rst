@@ -300,3 +300,38 @@ README gives the CI run's figures.
        which took a read from 134 s to 76 s. No row, corner or sample was dropped.
      - CI's total in the README: 55.0 minutes in the local CI run of b340f92, still over the aim;
        ``ci_time`` in ``signoff/pending``.
+   * - 34
+     - The 16-row verify would compare against the copy sensed last only, so PFb judged one copy.
+     - blocks the 16-row verify
+     - ORKEEP in the flip-flop's latch, forced off by PGMOK (planned for the 16-row macro).
+     - None yet: the 16-row macro is not built (``squef16`` in ``signoff/pending``).
+   * - 35
+     - A second whole-macro configuration would break the CI time.
+     - risks the 30-minute aim
+     - One-column benches for the 16-row rows (planned).
+     - None yet: not built (``squef16`` in ``signoff/pending``); CI time is ``ci_time`` there.
+   * - 36
+     - The 16-row SL strap would take the program current under 20 mA at the far row.
+     - risks program current
+     - SL fed and VSS tapped at the middle of the column with a strap twice as wide (planned).
+     - None yet: not built (``squef16`` in ``signoff/pending``).
+   * - 37
+     - A DOUT formed from DQ would bring back the read stops after SAEN.
+     - risks the 16-row read and mismatch rows
+     - The OR is made in the latch, DOUT stays the flip-flop's output, the read benches keep DQ low.
+     - The 4-row read benches keep DQ low (``include/dq_low.inc``); the 16-row part is not built.
+   * - 38
+     - No drawn 16-cell column, and its BL is about 2.5 times today's, not twice.
+     - inconsistency; risks access
+     - squef16_core from the column script with 16 cells, its own configuration (planned).
+     - None yet: not built (``squef16`` in ``signoff/pending``).
+   * - 39
+     - Two tap selects cannot choose one of three taps for a margin read.
+     - margin-0 read wrong
+     - Three one-hot selects, each forced off by PGMOK (planned).
+     - None yet: the margin-0 read is not built (``squef16`` in ``signoff/pending``).
+   * - 40
+     - The plan's leakage figure for 15 off read NMOS was about 300 times too high.
+     - inconsistency
+     - Figure corrected in the plan.
+     - None needed: a plan figure; no bench depends on it.

@@ -8,7 +8,9 @@
 
   // Stop a run that hangs, by simulated time
   localparam real TIME_LIMIT_NS = 200_000.0 + 40.0 * PGM_CYCLES * 20.0;
-  localparam int  RELEASE_CYCLES = 5;  // the sequencer's default, set here so that the checks can count it
+  // The sequencer's own release count, so that the checks follow its default
+  int release_clocks;
+  assign release_clocks = dut.RELEASE_CYCLES;
 
   int passed = 0;
   int failed = 0;
@@ -33,7 +35,7 @@
   // given this vector instead.
   assign outputs = {BUSY, PD, CMPEN, VSEL, SAEN, BL_LOADB, BL_PCG, PGMEN, SLREL, SLEN, WWLEN, RWLEN};
 
-  squef_seq #(.PGM_CYCLES(PGM_CYCLES), .RELEASE_CYCLES(RELEASE_CYCLES)) dut (
+  squef_seq #(.PGM_CYCLES(PGM_CYCLES)) dut (
     .CLK, .RSTn, .RD, .PGM, .TM_EN, .A, .DIN, .DQ(DOUT),
     .RWLEN, .WWLEN, .SLEN, .SLREL, .PGMEN, .BL_PCG, .BL_LOADB, .SAEN, .VSEL, .CMPEN, .PD, .BUSY
   );
@@ -139,7 +141,7 @@
 
   task automatic program_bit(input logic [1:0] row, input logic [2:0] column, input bit data);
     command(1'b0, 1'b1, 1'b0, {row, column}, data);
-    wait_idle(PGM_CYCLES + RELEASE_CYCLES + 20);
+    wait_idle(PGM_CYCLES + release_clocks + 20);
   endtask
 
   // Check the control rules at every clock edge

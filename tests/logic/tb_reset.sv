@@ -35,7 +35,7 @@ module tb_reset #(
   // Wait for a state, at most a set number of clocks
   task automatic reach(input string state);
     int clocks = 0;
-    while (dut.state.name() != state && clocks < PGM_CYCLES + RELEASE_CYCLES + 20) begin
+    while (dut.state.name() != state && clocks < PGM_CYCLES + release_clocks + 20) begin
       @(posedge CLK);
       #1;
       clocks++;

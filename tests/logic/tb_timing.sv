@@ -72,7 +72,7 @@ module tb_timing #(
     busy_off     = -1;
     command(1'b0, 1'b1, 1'b0, {row, column}, 1'b1);
     clocks = 0;
-    while (clocks < PGM_CYCLES + RELEASE_CYCLES + 20) begin
+    while (clocks < PGM_CYCLES + release_clocks + 20) begin
       if (wordline_on < 0 && WWLEN === 4'b0001 << row) wordline_on = clocks;
       if (wordline_on >= 0 && wordline_off < 0 && WWLEN === 4'b0000) wordline_off = clocks;
       if (source_on < 0 && SLEN === 8'b1 << column) source_on = clocks;
@@ -157,7 +157,7 @@ module tb_timing #(
     check(wordline_on == 3, $sformatf("WWL on %0d clocks after capture, after the read", wordline_on));
     check(source_on == wordline_on + 1, $sformatf("SL on %0d clocks after WWL", source_on - wordline_on));
     check(source_off - source_on == PGM_CYCLES, $sformatf("SL on for %0d clocks", source_off - source_on));
-    check(wordline_off == source_off + RELEASE_CYCLES, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
+    check(wordline_off == source_off + release_clocks, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
     check(PD === 8'h45, $sformatf("PD from the read plus DIN (PD %h, want 45)", PD));
     check(fuses_above(2, R_INTACT_OHM) === 8'h45, $sformatf("r2c2 blown (row 2 %h)", fuses_above(2, R_INTACT_OHM)));
 
@@ -166,7 +166,7 @@ module tb_timing #(
     check(wordline_on == 0, $sformatf("WWL on at the capture edge (%0d)", wordline_on));
     check(source_on == 1, $sformatf("SL on %0d clocks after WWL", source_on - wordline_on));
     check(source_off - source_on == PGM_CYCLES, $sformatf("SL on for %0d clocks", source_off - source_on));
-    check(wordline_off == source_off + RELEASE_CYCLES, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
+    check(wordline_off == source_off + release_clocks, $sformatf("WWL off %0d clocks after SL", wordline_off - source_off));
     check(PD === 8'hc5, $sformatf("PD takes the new bit (PD %h, want c5)", PD));
     check(busy_off == wordline_off + 8, $sformatf("BUSY off %0d clocks after WWL", busy_off - wordline_off));
 
@@ -191,7 +191,7 @@ module tb_timing #(
     A = 5'b00001;
     next_edge();
     #1 PGM = 1'b0;
-    wait_idle(PGM_CYCLES + RELEASE_CYCLES + 20);
+    wait_idle(PGM_CYCLES + release_clocks + 20);
     check(PD === 8'hd5, $sformatf("only the first command acts (PD %h, want d5)", PD));
     count_reads(8);
     check(pulses == 0 && WWLEN === 4'b0, "no command left over");

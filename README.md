@@ -106,6 +106,7 @@ which met every row). With the 0.30 pF VREF capacitor the read tap is 0.77% shor
 at SAEN at ff with wcs passives, against 1%. The `prog_loop` bench now holds SL for 240 ns, WWL
 for 100 ns after SL's enable falls and the next program 300 ns after it, as the sequencer does,
 because SL takes up to 54 ns to rise through the slower pull-up gate and falls over up to 30 ns.
+Its four runs in that record took 52 to 61 s each, four at a time on 8 cores.
 
 ## Layout
 
@@ -224,7 +225,9 @@ The `squef.toml` spec check took 2,759 s and its three faults 307 s, and the who
 minutes, against an aim of 30 (25 on this machine); the simulations alone took about 24,400 s of
 CPU (about 407 CPU-minutes, against an aim of 200). The run before, of fde2c32, took 79.6 minutes
 with the extractions' fingers as separate devices (read 134 s, verify 233 s, macro 460 s a run).
-The miss is listed in `signoff/pending`.
+The local `.ci/run` of the next commit, 109d84e, which changed only the records and a crossings
+bench, took 54.2 minutes with the same verdicts and figures. The miss is listed in
+`signoff/pending`.
 
 | bench | runs | seconds a run |
 |---|---|---|
