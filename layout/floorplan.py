@@ -138,24 +138,36 @@ def sequencer_block(flow_dir):
 
 
 # ---------------------------------------------------------------------------------------------
-# Placement: the sequencer, the shifter bank and the row drivers to the left of the array, the SL
-# drivers below the columns, the compare and the detector below the SL drivers
+# Placement: the SL drivers below the columns, each column's SLEN and SLREL shifters beside its
+# driver, the row drivers, the detector and the sequencer to the left of the array, and the compare
+# with the other shifters in a strip over the array
 
 
 def place(blocks, sequencer):
-    """Every instance as (name, x, y, width, height), lower-left corners in um."""
+    """Every instance as (name, x, y, width, height), lower-left corners in um. A block placed with
+    its width and height swapped is turned by 90 degrees."""
     placed = []
     core, column, sldrv = blocks["squef_core"], blocks["squef_col"], blocks["squef_sldrv"]
+    shifter = blocks["squef_ls"]
     column_y = sldrv.height + GAP
 
-    # Columns 0 to 7 over their SL drivers
+    # Columns 0 to 7 over their SL drivers, with two shifters beside each driver where they fit
+    pair_fits = sldrv.height >= 2 * shifter.height + GAP
+    beside = 0
     x = 0.0
     for index in range(8):
         block = core if index == 0 else column
+        pitch = max(block.width, sldrv.width)
         placed.append((block.name, x, column_y, block.width, block.height))
         placed.append((sldrv.name, x, 0.0, sldrv.width, sldrv.height))
-        x += max(block.width, sldrv.width) + GAP
-    top = column_y + max(core.height, column.height)
+        if pair_fits and pitch - sldrv.width - GAP >= shifter.width:
+            for row in range(2):
+                placed.append((shifter.name, x + sldrv.width + GAP, row * (shifter.height + GAP),
+                               shifter.width, shifter.height))
+            beside += 2
+        x += pitch + GAP
+    array_width = x - GAP
+    array_top = column_y + max(core.height, column.height)
 
     # Row drivers beside column 0, one per cell row
     rowdrv = blocks["squef_rowdrv"]
@@ -163,26 +175,25 @@ def place(blocks, sequencer):
     pitch = max(BIT_PITCH, rowdrv.height + GAP)
     for index in range(4):
         placed.append((rowdrv.name, row_x, column_y + index * pitch, rowdrv.width, rowdrv.height))
-    top = max(top, column_y + 3 * pitch + rowdrv.height)
+    array_top = max(array_top, column_y + 3 * pitch + rowdrv.height)
 
-    # Shifter bank in as few columns as fit the array's height
-    shifter = blocks["squef_ls"]
-    rows = max(1, int((top + GAP) // (shifter.height + GAP)))
-    columns = math.ceil(SHIFTERS / rows)
-    bank_x = row_x - GAP - columns * (shifter.width + GAP) + GAP
-    for index in range(SHIFTERS):
-        column_index, row_index = divmod(index, rows)
-        placed.append((shifter.name, bank_x + column_index * (shifter.width + GAP),
-                       row_index * (shifter.height + GAP), shifter.width, shifter.height))
+    # Detector stood upright beside the row drivers, and the sequencer beyond it
+    detector = blocks["squef_por"]
+    upright = sorted((detector.width, detector.height))
+    detector_x = row_x - GAP - upright[0]
+    placed.append((detector.name, detector_x, 0.0, upright[0], upright[1]))
+    placed.append((sequencer.name, detector_x - GAP - sequencer.width, 0.0, sequencer.width, sequencer.height))
 
-    # Sequencer at the far side of the shifters
-    placed.append((sequencer.name, bank_x - GAP - sequencer.width, 0.0, sequencer.width, sequencer.height))
-
-    # Compare and detector below the SL drivers
-    compare, detector = blocks["squef_cmp"], blocks["squef_por"]
-    low = -GAP - max(compare.height, detector.height)
-    placed.append((compare.name, 0.0, low, compare.width, compare.height))
-    placed.append((detector.name, compare.width + GAP, low, detector.width, detector.height))
+    # Compare over column 0, and the other shifters in rows to its right within the array's width
+    compare = blocks["squef_cmp"]
+    strip_y = array_top + GAP
+    placed.append((compare.name, 0.0, strip_y, compare.width, compare.height))
+    first = compare.width + GAP
+    per_row = max(1, int((array_width - first + GAP) // (shifter.width + GAP)))
+    for index in range(SHIFTERS - beside):
+        row_index, column_index = divmod(index, per_row)
+        placed.append((shifter.name, first + column_index * (shifter.width + GAP),
+                       strip_y + row_index * (shifter.height + GAP), shifter.width, shifter.height))
     return placed
 
 
@@ -226,7 +237,11 @@ def write_gds(placed, blocks, sequencer, path):
         top.shapes(outline).insert(db.DBox(x, y, x + width, y + height))
         if name in cells:
             target, box = cells[name]
-            top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, y - box.bottom)))
+            if abs(width - box.width()) > 1e-6:
+                turn = db.DTrans(1, False, x + box.top, y - box.left)
+                top.insert(db.DCellInstArray(target.cell_index(), turn))
+            else:
+                top.insert(db.DCellInstArray(target.cell_index(), db.DTrans(x - box.left, y - box.bottom)))
         else:
             top.shapes(estimate).insert(db.DBox(x, y, x + width, y + height))
         if name not in named:

@@ -47,17 +47,36 @@ def test_placement_of_equal_squares():
     sequencer = floorplan.Block("squef_seq", 10.0, 10.0, "made up")
     placed = floorplan.place(blocks, sequencer)
 
-    # Columns and SL drivers reach x = 94, the shifters take five columns of eight from x = -72,
-    # the sequencer starts at x = -84, the row drivers end at y = 100, the compare starts at y = -12
-    assert floorplan.bounding(placed) == (-84.0, -12.0, 94.0, 100.0)
+    # Columns and SL drivers reach x = 94 and no shifter fits beside a driver. The row drivers end
+    # at y = 100, the detector and the sequencer start at x = -24 and -36, and the 38 shifters take
+    # six rows of seven to the right of the compare, from y = 102 to 172.
+    assert floorplan.bounding(placed) == (-36.0, 0.0, 94.0, 172.0)
     counts = {name: count for name, (count, _, _) in floorplan.summarise(placed).items()}
     assert counts == {"squef_core": 1, "squef_col": 7, "squef_sldrv": 8, "squef_rowdrv": 4, "squef_ls": 38,
                       "squef_seq": 1, "squef_cmp": 1, "squef_por": 1}
 
 
+def test_shifters_beside_the_sl_drivers():
+    print("placing columns wide enough for two shifters beside each SL driver")
+    blocks = square_blocks(10.0)
+    blocks["squef_core"] = floorplan.Block("squef_core", 40.0, 50.0, "made up")
+    blocks["squef_col"] = floorplan.Block("squef_col", 40.0, 50.0, "made up")
+    blocks["squef_sldrv"] = floorplan.Block("squef_sldrv", 20.0, 30.0, "made up")
+    blocks["squef_por"] = floorplan.Block("squef_por", 30.0, 8.0, "made up")
+    sequencer = floorplan.Block("squef_seq", 10.0, 10.0, "made up")
+    placed = floorplan.place(blocks, sequencer)
+
+    beside = [(x, y) for name, x, y, _, _ in placed if name == "squef_ls" and y < 30]
+    assert len(beside) == 16
+    assert sorted(beside)[:3] == [(22.0, 0.0), (22.0, 12.0), (64.0, 0.0)]
+    assert [entry for entry in placed if entry[0] == "squef_por"] == [("squef_por", -22.0, 0.0, 8.0, 30.0)]
+    assert sum(1 for entry in placed if entry[0] == "squef_ls") == 38
+
+
 def test_drawn_and_missing_blocks(folders, capsys):
     print("reading one made-up GDS, the rest missing")
     draw_box(folders / "gds" / "squef_cmp.gds", "squef_cmp", 20.0, 5.0)
+    draw_box(folders / "gds" / "squef_por.gds", "squef_por", 30.0, 8.0)
     assert floorplan.main() == 0
     out = capsys.readouterr().out
     assert "squef_col: no GDS, placing an outline of 150.0 x 107.5 um (estimate)" in out
@@ -66,6 +85,14 @@ def test_drawn_and_missing_blocks(folders, capsys):
     assert "squef_seq: 130.1 x 130.1 um, estimate" in out
     assert "0.0213 mm2" in out
     assert (folders / "out" / "floorplan.gds").is_file()
+
+    # The detector stands upright, 8 um wide, beside the row drivers
+    layout = floorplan.db.Layout()
+    layout.read(str(folders / "out" / "floorplan.gds"))
+    detector = [inst.dbbox() for inst in layout.top_cell().each_inst() if inst.cell.name == "squef_por"]
+    assert len(detector) == 1
+    assert (detector[0].width(), detector[0].height()) == (8.0, 30.0)
+    assert detector[0].right == -2.0 - 30.0 - 2.0
     assert (folders / "out" / "floorplan.png").stat().st_size < 60000
 
 

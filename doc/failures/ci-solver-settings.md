@@ -93,3 +93,41 @@ blocks' own configurations still simulate Magic's netlist as it is. On the read 
 took 70.3 s against 108.4 s, with 1,203 time points against 1,181, DOUT 0xA5 and 0x5A in both, and
 the same access time, 46.869 ns. The program bench at ff, -40 C, 3.6 V gave 119.97 uA in the
 unselected fuses against 119.45 uA in that CI run.
+
+## Operating point without the plain Newton start
+
+A read at tt, 125 C and 3.3 V from the local CI run of 5266801 spent 838 of its 4,939 iterations
+on the operating point: the plain Newton start ran up to its limit of 500 and failed, and dynamic
+gmin stepping then took the rest. Device loading was 85% of the run, and 55% to 60% of the
+samples of a `perf` profile fell in the PSP model and its maths.
+
+Every whole-macro deck of that CI run (192 decks: 140 reads with the mismatch samples, 30
+verifies, 5 macro, 8 program, 6 power-up, and the current, standby and core-off benches) was solved
+for its operating point alone with `noopiter`, so that dynamic gmin stepping starts at once. All
+192 converged, with 485 iterations on average. Thirteen of them were also solved the former way.
+The plain Newton start failed in every one of these, either at once on a singular matrix (at an
+internal source node of a transistor in the drawn column) or after its 500 iterations. Without it, those
+thirteen took up to 500 fewer iterations and never more. The core-off bench's operating point
+needs source stepping either way, and took 4,759 iterations against 5,260.
+
+`signoff/squef.toml` now sets `noopiter`. The transient results were compared with that CI run:
+
+| run | with `noopiter` | local CI run of 5266801 |
+|---|---|---|
+| read, ss, 2.7 V, 125 C | 0 errors, 53.49 ns | 0 errors, 53.49 ns |
+| read, ff, 2.5 V, -40 C | 0 errors, 46.869 ns | 0 errors, 46.869 ns |
+| verify, ss, 3.6 V, -40 C | 0 errors | 0 errors |
+| program, ss, 3.6 V, 125 C | 21.366 mA, 22.11 uA | 21.42 mA, 21.80 uA |
+| macro, tt | 0 errors | 0 errors |
+
+## Fuses that cannot blow
+
+Each of the 32 fuses carries its blow model, eight behavioural sources with seven tanh steps, in
+every run, although only the program and macro benches blow a fuse. In a test deck of 1,000 such
+fuses, each iteration cost about 25 us per fuse, and writing the model with four sources instead
+of eight saved only 11% of that. In a whole-macro read, the 32 fuses are about 0.8 ms of an
+iteration of about 9.5 ms. A state resistor alone for a fuse whose blown value equals its intact
+value, chosen by `.if (rblow == r)` inside `squef_fuse`, works in ngspice. However, signoff writes a
+library cell's dot lines ahead of its devices, so the `.if`, `.else` and `.endif` lines came out
+with nothing between them, and both state sources were defined ('device already exists'). The
+change was withdrawn, and every fuse keeps its blow model.

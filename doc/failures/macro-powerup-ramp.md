@@ -152,3 +152,37 @@ them, and the detector's throw, which also stopped one block mismatch run taken 
 In the local CI run of b340f92 (every drawn block's extraction with its parallel fingers merged,
 run 18) four of the six runs finish: ff at -40 C with 0.436 uA, and ff, ss and sf at 125 C with at
 most 0.281 uA. ss and sf at -40 C still stop at the detector's throw, on the row-enable nets.
+
+## Charge tolerance
+
+The decks of the two stopped runs of the local CI run of 5266801 (ss and sf, 3.6 V, -40 C) were
+rerun by hand, with every drawn block's extraction as in that run.
+
+| attempt | change | result |
+|---|---|---|
+| 19 | Newton limit per time point (itl4) of 100, with and without a gmin of 1e-10 | both stop at the same time points as before (1.00956 ms on rwlen0, 1.28939 ms on rwlen1), with the step cut to 1.25e-18 s |
+| 20 | charge tolerance (chgtol) of 1e-16 C instead of ngspice's 1e-14 C | all six runs finish, with at most 0.444 uA in any fuse |
+| 21 | as 20, with 1e-17 C | ss at -40 C finishes; sf at -40 C stops at 5.1 us, during the VDD ramp |
+| 22 | as 20, with the operating point found by gmin stepping (the configuration's `noopiter`) in place of the plain Newton start | sf at -40 C finishes; ss at -40 C stops at 1.00945 ms and ff at -40 C at 1.53071 ms, both on rwlen0 |
+
+With every node saved, the run at ss and -40 C showed what came before the stop. The last accepted
+steps grew from 40 ns to 320 ns while the detector's S fell from 2.15 V to 1.31 V and A rose from
+0 V to 0.22 V, that is, while the Schmitt trigger began to throw. PGMOK had not moved, and neither
+had any shifter's EN, X or XB, nor RWLEN0. The trigger's minimum devices hold well under ngspice's
+default charge tolerance of 10 fC, which sets a floor under the truncation-error tolerance. That
+floor is the likely reason why their fast charges did not hold the steps short. With 0.1 fC, all
+six runs finished.
+
+The bench now sets a chgtol of 1e-16 and starts the operating point with the plain Newton start,
+which finds it at once with every supply at 0 V. A run takes 173 to 206 s against 150 to 170 s.
+On the decks of the local CI run of 5266801, run by hand:
+
+| corner, 3.6 V | -40 C | 125 C |
+|---|---|---|
+| ss | 0.318 uA | 0.283 uA |
+| ff | 0.444 uA | 0.130 uA |
+| sf | 0.229 uA | 0.245 uA |
+
+The same figures came from `signoff sim` of the present tree at ss and ff, -40 C (0.3176 and
+0.4439 uA). Attempt 22 shows that the runs still depend on where the transient starts. A change to
+the circuit or to the solver settings can stop one of them again.
