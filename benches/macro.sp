@@ -49,9 +49,10 @@ va4 a4_source 0 0
 
 .control
 set num_threads=1
-* Keep the truncation tolerance at 3, because ngspice lowers it to 1 once XSPICE devices are present
-* and so doubles the time points. At 5 some reads stopped a few ns after SAEN.
-set xtrtol=3
+* Set the truncation tolerance to ngspice's usual 7, because ngspice lowers it to 1 once XSPICE
+* devices are present. With the former netlists, 5 stopped this bench at fs during a blow; with every
+* block's extraction and gmin stepping first, it finished at every corner.
+set xtrtol=7
 save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) @b.xdut.xarray.xf_r1c0.bstate[i] @b.xdut.xarray.xf_r1c5.bstate[i]
 run
 set wr_singlescale

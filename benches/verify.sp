@@ -48,9 +48,10 @@ va4 a4_source 0 pwl(0 0 {tv1} 0 {tv1+0.5n} {vddc} {tv2} {vddc} {tv2+0.5n} 0)
 
 .control
 set num_threads=1
-* Keep the truncation tolerance at 3, because ngspice lowers it to 1 once XSPICE devices are present
-* and so doubles the time points. At 5 some reads stopped a few ns after SAEN.
-set xtrtol=3
+* Set the truncation tolerance to ngspice's usual 7, because ngspice lowers it to 1 once XSPICE
+* devices are present. With the former netlists, 5 stopped some reads a few ns after SAEN; with
+* every block's extraction and gmin stepping first, every read and verify of a CI run finished.
+set xtrtol=7
 save v(vddc) v(rd) v(saen) v(vsel) v(pfb) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 run
 set wr_singlescale

@@ -131,3 +131,20 @@ value, chosen by `.if (rblow == r)` inside `squef_fuse`, works in ngspice. Howev
 library cell's dot lines ahead of its devices, so the `.if`, `.else` and `.endif` lines came out
 with nothing between them, and both state sources were defined ('device already exists'). The
 change was withdrawn, and every fuse keeps its blow model.
+
+## Truncation tolerance of 7
+
+With every drawn block's extraction and the operating point from gmin stepping, every read and
+verify deck of the local CI run of 5266801 (140 reads with the mismatch samples and 30 verifies)
+was run again with a truncation tolerance of 7 in place of 3. All 170 finished, none gave a wrong
+bit or verdict, and the 30 access times of the read row were within 0.17% of that CI run's. The
+five macro decks finished with 0 errors. The read at tt, 125 C and 3.3 V took 867 time points and
+3,524 iterations, against 1,165 and 4,939 at 3 with the plain Newton start. The read, verify and
+macro benches now set 7. The program bench, whose peak fuse currents are judged, and the current
+bench keep 3.
+
+The column benches of `squef_core.toml` and `squef_col.toml` capped the step at 0.2 ns, because an
+earlier drawn column stopped with 'timestep too small' at 1 ns and 0.5 ns (ff and fs, -40 C,
+3.6 V). All 60 decks of those configurations in the local CI run of 5266801 were run again with a
+1 ns cap. Every one finished with 0 errors, and the 60 took about 2.5 minutes on 8 cores, against
+a mean of 41 s a run in that CI run. The cap is now 1 ns.
