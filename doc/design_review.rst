@@ -134,8 +134,8 @@ README gives the CI run's figures.
        SL. Every shifter is now forced by PGMOK, a forced shifter holds its EN node, and the SL
        pull-down no longer waits on SL alone. The bench holds the sequencer's reset levels, places
        step breakpoints at the ramps and runs at reltol 1e-4.
-     - Row powerup: four of six runs finish, at most 0.22 uA. ff and ss at -40 C still stop, so the
-       row stays in ``signoff/pending`` with its attempts in the power-up failure note.
+     - Row powerup: all six runs finish with a charge tolerance of 0.1 fC, at most 0.444 uA (ff,
+       -40 C, local CI run of 3a8cb39); the attempts are in the power-up failure note.
    * - 16
      - Unselected fuses reached 84 to 90 uA at the WWL and SL edges at every corner.
      - risks program_unselected
@@ -145,7 +145,7 @@ README gives the CI run's figures.
        failure note).
      - Rows program_unselected (ss) and program_unselected_fast (ff, fs), ``program`` bench at 3.6 V,
        -40 and 125 C, on every extraction: at most 43.42 uA (ss) and 51.90 uA (ff, -40 C) in the
-       local CI run of b340f92.
+       local CI run of 3a8cb39.
    * - 17
      - The loads drew about 2.8 mA for about 50 ns a read at tt, 3.3 V, and RWL fell with the loads
        on, so BL swung to VDD (1.83 mA average).
@@ -285,11 +285,12 @@ README gives the CI run's figures.
      - risks the powerup row
      - The release was probed: the detector did not chatter, but its sense node crossed the first
        inverter's threshold over about 10 us while the hysteresis leg closed a loop through it. The
-       first stage is now a Schmitt trigger with no feedback on the sense node. Three of the six runs
-       still stop at -40 C, as the former circuits do in the same tree (see the power-up failure
-       note).
-     - Own row ``powerup``, listed in ``signoff/pending`` with its figure; ``por_release`` row of
-       ``squef_por.toml``.
+       first stage is now a Schmitt trigger with no feedback on the sense node. The runs at -40 C
+       still stopped as the trigger threw over, with the steps growing to 320 ns across it; the
+       power-up bench now runs with a charge tolerance of 0.1 fC and the plain Newton start, and
+       every run finishes (see the power-up failure note).
+     - Own row ``powerup``, met at every point in the local CI run of 3a8cb39; ``por_release`` row
+       of ``squef_por.toml``.
    * - 33
      - CI time had no headroom: 33.9 minutes on a second machine of the same kind, against 29.4 in
        the project's own run.
@@ -297,9 +298,12 @@ README gives the CI run's figures.
      - The drawn blocks' configurations run beside the whole macro's, so that their single-threaded
        DRC and LVS steps fill idle cores. The whole-macro runs simulate the extractions with their
        parallel fingers written as multi-finger kit devices (1,053 transistors instead of 2,308),
-       which took a read from 134 s to 76 s. No row, corner or sample was dropped.
-     - CI's total in the README: 55.0 minutes in the local CI run of b340f92, still over the aim;
-       ``ci_time`` in ``signoff/pending``.
+       which took a read from 134 s to 76 s. The operating point now starts with gmin stepping, the
+       read, verify and macro benches run at a truncation tolerance of 7 and the column benches
+       with a 1 ns step cap, each checked first on every deck of a CI run. No row, corner or sample
+       was dropped.
+     - CI's total in the README: 31.7 minutes and about 249 CPU-minutes in the local CI run of
+       3a8cb39, still over the aim; ``ci_time`` in ``signoff/pending``.
    * - 34
      - The 16-row verify would compare against the copy sensed last only, so PFb judged one copy.
      - blocks the 16-row verify

@@ -30,10 +30,10 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 ## Results
 
-Every figure below comes from the local `.ci/run` of commit b340f92 on a clean clone (2026-12-24,
-empty HOME), which took 55.0 minutes on 8 cores and exited 0. Every drawn block's configuration
-ended SIGNOFF PASS; `squef.toml` ended SIGNOFF OPEN with 25 of 26 rows met and the power-up row open
-(listed in `signoff/pending`), and its three planted faults were caught.
+Every figure below comes from the local `.ci/run` of commit 3a8cb39 on a clean clone (2026-12-25,
+empty HOME), which took 31.7 minutes on 8 cores and exited 0. Every drawn block's configuration
+and `squef.toml` ended SIGNOFF PASS, with all 26 rows of `squef.toml` met and its three planted
+faults caught.
 The whole-macro benches simulate every analog block as transistors, with every drawn block's
 extraction (capacitance only), the wiring between blocks as estimates and the sequencer
 co-simulated in Icarus. The datasheet is `doc/datasheet.md`, and the design review's findings with
@@ -44,7 +44,7 @@ the run that covers each are in `doc/design_review.rst`.
 | function_tt, function | `macro.errors`, program 0x21, verify, read | 0 bits | 0 | every corner | met, extractions |
 | read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
 | verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
-| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.49 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions |
+| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.51 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions |
 | column (`squef_core.toml`, `squef_col.toml`) | `column.errors`, a drawn column alone | 0 bits | 0 and 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
 | program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.42 mA (28.23 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance |
 | program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 43.42 uA | ss, 3.6 V, -40 C | met, extractions |
@@ -57,10 +57,10 @@ the run that covers each are in `doc/design_review.rst`.
 | read_current | `current.iavg_ma` | at most 2.5 mA | 0.944 mA | tt, 3.3 V, 27 C | met, extractions |
 | standby | `standby.istby_ua` | at most 2 uA | 0.467 uA | ff, 3.6 V, 125 C | met, extractions |
 | core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.254 uA | ff, 3.6 V, 125 C | met, extractions |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 4 of 6 runs finish, at most 0.436 uA (ff, -40 C) | ff, ss, sf at 3.6 V, -40 and 125 C | open: ss and sf at -40 C stop in ngspice |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.444 uA | ff, 3.6 V, -40 C | met, extractions |
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extractions |
-| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 53.49 ns; 6 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
+| access_50ns (stretch) | `read.access_ns` | at most 50 ns | 53.51 ns; 6 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
 | model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 0.988% | fs | met, model against the schematic's transistors |
 | model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.336 and 5.005 kOhm | sf | met, schematic |
 | logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met |
@@ -97,7 +97,7 @@ designing, and from the crossings record.
 | shifter delay, `ls` | 1.45 ns at sf, -40 C, VDDC 1.08 V, VDD 3.6 V; at most 2.20 ns at the crossings | sf, crossings |
 | selected fuse in one column, `prog_loop` | 22.6 to 29.5 mA at 3.6 V | crossings |
 | other fuses of a column with a fuse blown open, `prog_loop` | 29.4 to 65.0 uA (`prog_blown_next_ua`, at the next program 300 ns after SL's enable fell; 65.0 uA at fast and hot) | crossings |
-| power-on release, `por_mc` | at least 36.2 mV above every shifter's take-over level over 50 samples, in the local CI run of b340f92 | tt, 2.7 V |
+| power-on release, `por_mc` | at least 36.2 mV above every shifter's take-over level over 50 samples, in the local CI run of 3a8cb39 | tt, 2.7 V |
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
 wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
@@ -193,7 +193,7 @@ that failed is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds the co-simulated sequencer, runs the typical program, verify and read sequence (bench `macro` at tt, about 4 minutes) and prints what it did: the row and word programmed, each programmed fuse's current, PFb's verdict, the word read back, the corner and where the waveforms lie |
+| `make` | builds the co-simulated sequencer, runs the typical program, verify and read sequence (bench `macro` at tt, about 2 minutes) and prints what it did: the row and word programmed, each programmed fuse's current, PFb's verdict, the word read back, the corner and where the waveforms lie |
 | `make test` | what CI runs: the layout, the unit tests, the sequencer's synthesis check, and `signoff run` on every configuration in `signoff/` (`squef.toml` over every corner, and each drawn block's own configuration beside it), then `signoff/pending` |
 | `make layout` | draws every block into `build/gds/` |
 | `make layout-picture` | writes `doc/squef_core_layout.png` from the drawn column |
@@ -222,32 +222,32 @@ lets SL down, and commands in that time are ignored.
 
 ## Bench times
 
-Each figure is the mean wall time of one run in the local `.ci/run` of commit b340f92 on a clean
-clone (2026-12-24, empty HOME), taken from the run folders' file times. `make test` runs
+Each figure is the mean wall time of one run in the local `.ci/run` of commit 3a8cb39 on a clean
+clone (2026-12-25, empty HOME), taken from the run folders' file times. `make test` runs
 `squef.toml` on every core and the drawn blocks' configurations one after another beside it on two.
-The `squef.toml` spec check took 2,759 s and its three faults 307 s, and the whole `.ci/run` 55.0
-minutes, against an aim of 30 (25 on this machine); the simulations alone took about 24,400 s of
-CPU (about 407 CPU-minutes, against an aim of 200). The run before, of fde2c32, took 79.6 minutes
-with the extractions' fingers as separate devices (read 134 s, verify 233 s, macro 460 s a run).
-The local `.ci/run` of the next commit, 109d84e, which changed only the records and a crossings
-bench, took 54.2 minutes with the same verdicts and figures. The miss is listed in
+The `squef.toml` spec check took 1,702 s and its three faults 171 s, and the whole `.ci/run` 31.7
+minutes, against an aim of 30 (25 on this machine). The simulations alone took about 14,900 s of
+CPU (about 249 CPU-minutes, against an aim of 200). The run of 5266801 took 48.5 minutes and about
+382 CPU-minutes. Since then the operating points start with gmin stepping, the read, verify and
+macro benches run at a truncation tolerance of 7 instead of 3, and the column benches cap the step
+at 1 ns instead of 0.2 ns (see the solver-settings failure note). The miss is listed in
 `signoff/pending`.
 
 | bench | runs | seconds a run |
 |---|---|---|
-| `read` (the read row, the 2.5 V stretch and the 100 mismatch samples) | 140 | 75.7 |
-| `verify` | 30 | 165.9 |
-| `macro` | 5 | 257.3 |
-| `program` (with the fast-corner and abort rows) | 8 | 140.5 |
-| `current` | 1 | 89.9 |
-| `standby` | 1 | 60.5 |
-| `coreoff` | 1 | 55.1 |
-| `powerup` (the stopped runs included) | 6 | 181.0 |
-| `sffv` | 100 | 12.9 |
-| `por_mc` | 100 | 3.8 |
-| `sense_margin` | 20 | 15.6 |
-| `column` (`squef_core.toml`, `squef_col.toml`) | 30 each | 50.0 and 43.0 |
-| `sldrv`, `rowdrv`, `ls_own`, `cmp_own`, `por_own` (own configurations) | 20, 20, 20, 5, 20 | 6.5, 2.4, 3.4, 8.8, 5.1 |
+| `read` (the read row, the 2.5 V stretch and the 100 mismatch samples) | 140 | 44.1 |
+| `verify` | 30 | 92.3 |
+| `macro` | 5 | 179.3 |
+| `program` (with the fast-corner and abort rows) | 8 | 93.7 |
+| `current` | 1 | 61.1 |
+| `standby` | 1 | 41.9 |
+| `coreoff` | 1 | 30.3 |
+| `powerup` | 6 | 186.2 |
+| `sffv` | 100 | 7.8 |
+| `por_mc` | 100 | 2.2 |
+| `sense_margin` | 20 | 9.0 |
+| `column` (`squef_core.toml`, `squef_col.toml`) | 30 each | 24.7 and 25.1 |
+| `sldrv`, `rowdrv`, `ls_own`, `cmp_own`, `por_own` (own configurations) | 20, 20, 20, 5, 20 | 4.2, 2.1, 2.5, 7.9, 3.8 |
 
 ## Repository
 

@@ -186,3 +186,7 @@ On the decks of the local CI run of 5266801, run by hand:
 The same figures came from `signoff sim` of the present tree at ss and ff, -40 C (0.3176 and
 0.4439 uA). Attempt 22 shows that the runs still depend on where the transient starts. A change to
 the circuit or to the solver settings can stop one of them again.
+
+In the local `.ci/run` of 3a8cb39 all six runs finished with these settings and the row is met, with
+at most 0.444 uA in any fuse (ff, -40 C). The other five gave 0.318 uA (ss, -40 C), 0.229 uA (sf,
+-40 C), 0.283 uA (ss, 125 C), 0.130 uA (ff, 125 C) and 0.245 uA (sf, 125 C).
