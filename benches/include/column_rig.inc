@@ -76,8 +76,8 @@ save v(q) v(dout) v(vdd) v(vddc) v(saen) v(vref) v(xdut.bl)
 
 * Cap the step at 1 ns. An earlier drawn column stopped with 'timestep too small' on PCG a few ns
 * after SAEN fired with this cap (ff and fs, -40 C, 3.6 V), so it ran at 0.2 ns. With the present
-* layouts, all 60 runs of both columns' configurations in a CI run finished at 1 ns in about half the time,
-* with the same verdicts.
+* layouts, all 60 runs of both columns' configurations in a CI run finished at 1 ns, in about half
+* the time and with the same verdicts.
 tran 1n 250n
 
 * Check Q and DOUT 35 ns after each SAEN rises, once SAEN has fallen and the latch holds
