@@ -31,7 +31,8 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 ## Results
 
 Every figure below comes from the local `.ci/run` of commit 3a8cb39 on a clean clone (2026-12-25,
-empty HOME), which took 31.7 minutes on 8 cores and exited 0. Every drawn block's configuration
+empty HOME), which took 31.7 minutes on 8 cores and exited 0. The run of 309ad6c gave the same
+figures. Every drawn block's configuration
 and `squef.toml` ended SIGNOFF PASS, with all 26 rows of `squef.toml` met and its three planted
 faults caught.
 The whole-macro benches simulate every analog block as transistors, with every drawn block's
@@ -230,8 +231,10 @@ minutes, against an aim of 30 (25 on this machine). The simulations alone took a
 CPU (about 249 CPU-minutes, against an aim of 200). The run of 5266801 took 48.5 minutes and about
 382 CPU-minutes. Since then the operating points start with gmin stepping, the read, verify and
 macro benches run at a truncation tolerance of 7 instead of 3, and the column benches cap the step
-at 1 ns instead of 0.2 ns (see the solver-settings failure note). The miss is listed in
-`signoff/pending`.
+at 1 ns instead of 0.2 ns (see the solver-settings failure note). A second clean-clone run, of
+309ad6c, which changed only comments and the open items, took 38.5 minutes with the same verdicts
+and figures. Every bench ran about 20% slower in it (a read 55.9 s, a verify 106.7 s), so this
+machine's speed alone moves CI's time by that much. The miss is listed in `signoff/pending`.
 
 | bench | runs | seconds a run |
 |---|---|---|
