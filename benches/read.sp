@@ -9,6 +9,8 @@ SQUEF read bench
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
+.include include/held_lsprog.inc
+.include include/held_lscmp.inc
 .include include/dq_low.inc
 
 * Latch starts. Every SFF starts opposite to the first read (0xA5), so each bit is read after its

@@ -10,6 +10,8 @@ SQUEF program-verify bench
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
+.include include/held_lsprog.inc
+.include ../ip/squef_lscmp.sp
 .include include/dq_seen.inc
 .include include/inputs.inc
 

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -54,6 +55,128 @@ def read_values(path):
     return found
 
 
+def config_rows(path):
+    """A signoff configuration with the files it includes: its benches by name, the bench of each
+    row, and the cells that have a layout."""
+    path = Path(path)
+    benches, rows, drawn, seen = {}, {}, set(), set()
+
+    def load(one):
+        if one in seen:
+            return
+        seen.add(one)
+        if not one.is_file():
+            raise DatasheetError(f"{one}: no configuration")
+        try:
+            data = tomllib.loads(one.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise DatasheetError(f"{one}: {error}") from None
+        for included in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+            load(root / included)
+        for bench in data.get("bench", []):
+            benches[bench["name"]] = bench
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = spec["figure"].split(".")[0]
+        for cell in data.get("cell", []):
+            if cell.get("layout"):
+                drawn.add(cell["name"].lower())
+
+    root = path.resolve().parent.parent
+    load(path.resolve())
+    return root, benches, rows, drawn
+
+
+def netlist_lines(path):
+    """The lines of a netlist with continuations joined and control blocks left out."""
+    joined, control = [], False
+    for line in path.read_text(errors="replace").splitlines():
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif not control and line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif not control:
+            joined.append(line)
+    return joined
+
+
+def netlist_tree(deck):
+    """Subcircuits defined in a deck and the files it includes, where each was defined, and the
+    subcircuits that the deck's top level instantiates."""
+    defined, origin, top, seen = {}, {}, [], set()
+
+    def walk(path):
+        path = path.resolve()
+        if path in seen:
+            return
+        if not path.is_file():
+            raise DatasheetError(f"{path}: no such netlist")
+        seen.add(path)
+        current = None
+        for line in netlist_lines(path):
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            head = words[0].lower()
+            if head == ".include":
+                if len(words) < 2:
+                    raise DatasheetError(f"{path}: an .include without a file")
+                walk(path.parent / words[1].strip("\"'"))
+            elif head == ".subckt":
+                current = words[1].lower()
+                defined[current], origin[current] = [], path
+            elif head == ".ends":
+                current = None
+            elif head.startswith("x"):
+                kinds = [word for word in words[1:] if "=" not in word]
+                if not kinds:
+                    raise DatasheetError(f"{path}: instance {words[0]} names no subcircuit")
+                (defined[current] if current else top).append(kinds[-1].lower())
+
+    walk(Path(deck))
+    return defined, origin, top
+
+
+def simulated(config, row):
+    """What a row's bench simulates, from its deck and the configuration's layout keys: the drawn
+    blocks that it reaches as extractions, or the schematic, and any product subcircuit that a bench
+    file holds in its idle state instead."""
+    root, benches, rows, drawn = config
+    if row not in rows:
+        raise DatasheetError(f"the configuration has no row {row}")
+    bench = benches.get(rows[row])
+    if bench is None:
+        raise DatasheetError(f"the row {row} names a bench {rows[row]} that the configuration lacks")
+    held = []
+    if "deck" in bench:
+        defined, origin, top = netlist_tree(root / bench["deck"])
+        reached, pending = set(), list(top)
+        while pending:
+            name = pending.pop()
+            if name in reached:
+                continue
+            reached.add(name)
+            if name not in drawn:
+                pending += defined.get(name, [])
+        used = reached & drawn
+        held = sorted(name for name in reached - drawn
+                      if name in origin and (root / "ip" / f"{name}.sp").is_file()
+                      and (root / "benches") in origin[name].parents)
+    else:
+        used = {name.lower() for name in bench.get("cell", [])} & drawn
+    if used == drawn:
+        word = "every drawn block extracted"
+    elif used:
+        word = "extracted " + ", ".join(sorted(used))
+    else:
+        word = "schematic"
+    if held:
+        word += ", " + " and ".join(held) + " held idle"
+    return word
+
+
 def of_row(values, row):
     return [one for one in values if one["row"] == row]
 
@@ -62,11 +185,11 @@ def number(value, digits=3):
     return "no value" if value is None else f"{value:.{digits}g}"
 
 
-def netlists(chosen):
-    return ", ".join(sorted({one["netlist"] for one in chosen}))
+def netlists(chosen, words):
+    return ", ".join(sorted({words[one["row"]] for one in chosen}))
 
 
-def access_table(values):
+def access_table(values, words):
     """Access time per corner, supply and temperature."""
     chosen = [one for one in of_row(values, "access") if one["sample"] is None]
     if not chosen:
@@ -82,28 +205,28 @@ def access_table(values):
             cells.append(number(hits[0]["value"], 4) if hits else "")
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines.append("")
-    lines.append(f"RD to valid DOUT in ns, bench `read` ({netlists(chosen)}).")
+    lines.append(f"RD to valid DOUT in ns, bench `read` ({netlists(chosen, words)}).")
     return lines
 
 
-def rows_table(values, rows):
-    """One line for each row and point: row, corner, conditions, value and unit, netlist."""
-    lines = ["| row | corner | conditions | value | netlist |", "|---|---|---|---|---|"]
+def rows_table(values, rows, words):
+    """One line for each row and point: row, corner, conditions, value and unit, what was simulated."""
+    lines = ["| row | corner | conditions | value | simulated |", "|---|---|---|---|---|"]
     for row in rows:
         for one in of_row(values, row):
             if one["sample"] is not None:
                 continue
             conditions = ", ".join(f"{key} {value}" for key, value in sorted(one["conditions"].items()))
             lines.append(f"| {row} | {one['corner']} | {conditions} | {number(one['value'], 4)} {one['unit']} "
-                         f"| {one['netlist']} |")
+                         f"| {words[row]} |")
     if len(lines) == 2:
         raise DatasheetError(f"no values of the rows {', '.join(rows)}")
     return lines
 
 
-def samples_table(values, rows):
+def samples_table(values, rows, words):
     """Mismatch rows: samples with a value, without one, and the worst value."""
-    lines = ["| row | samples | without a value | least | greatest | netlist |", "|---|---|---|---|---|---|"]
+    lines = ["| row | samples | without a value | least | greatest | simulated |", "|---|---|---|---|---|---|"]
     for row in rows:
         chosen = [one for one in of_row(values, row) if one["sample"] is not None]
         if not chosen:
@@ -112,21 +235,22 @@ def samples_table(values, rows):
         measured = [one["value"] for one in chosen if one["value"] is not None]
         lines.append(f"| {row} | {len(chosen)} | {len(chosen) - len(measured)} "
                      f"| {number(min(measured), 4) if measured else 'none'} "
-                     f"| {number(max(measured), 4) if measured else 'none'} {chosen[0]['unit']} | {netlists(chosen)} |")
+                     f"| {number(max(measured), 4) if measured else 'none'} {chosen[0]['unit']} | {netlists(chosen, words)} |")
     return lines
 
 
-def tables(values, source):
+def tables(values, source, config):
     note = f"Generated by scripts/datasheet.py from {source}."
+    words = {row: simulated(config, row) for row in {one["row"] for one in values}}
     made = {
-        "access": access_table(values),
-        "supply": rows_table(values, ["read_current", "standby", "core_off"]),
+        "access": access_table(values, words),
+        "supply": rows_table(values, ["read_current", "standby", "core_off"], words),
         "program": rows_table(values, ["program_selected", "program_unselected", "program_unselected_fast",
-                                       "program_abort"]),
-        "mismatch": samples_table(values, ["mismatch", "mismatch_verify", "por_mismatch"]),
+                                       "program_abort"], words),
+        "mismatch": samples_table(values, ["mismatch", "mismatch_verify", "por_mismatch"], words),
     }
     model = [row for row in ("model", "model_read", "model_verify") if of_row(values, row)]
-    made["model"] = rows_table(values, model) if model else ["The model's rows have no values in this run."]
+    made["model"] = rows_table(values, model, words) if model else ["The model's rows have no values in this run."]
     return {name: [f"<!-- {note} -->", *lines] for name, lines in made.items()}
 
 
@@ -249,6 +373,7 @@ def main(arguments=None):
     parser.add_argument("values", help="spec/values.csv of a signoff run of signoff/squef.toml")
     parser.add_argument("--run", required=True, help="the run that made the values, as the tables name it")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--config", default="signoff/squef.toml", help="the configuration whose benches made the values")
     parser.add_argument("--column-run", help="a run folder of the column bench, for the read plot")
     parser.add_argument("--program-run", help="a run folder of the program bench, for the program plot")
     options = parser.parse_args(arguments)
@@ -257,7 +382,7 @@ def main(arguments=None):
         sheet = Path(options.datasheet)
         if not sheet.is_file():
             raise DatasheetError(f"{sheet}: no datasheet")
-        text = fill(sheet.read_text(), tables(values, f"the values of {options.run}"))
+        text = fill(sheet.read_text(), tables(values, f"the values of {options.run}", config_rows(options.config)))
         if options.column_run and not options.program_run:
             raise DatasheetError("the plots need --program-run")
         if options.program_run:

@@ -58,9 +58,26 @@ in its safe state until VDDC is up.
 | temperature | -40 C | 125 C |
 | CLK | | 50 MHz |
 
-Note that 3.6 V is above the 3.3 V gate rating of the kit's thick-oxide devices, and the macro's
-devices see the full VDD across their gates while programming. Keep the time at 3.6 V to the
-programming itself. Hold RSTn low while VDDC ramps.
+Hold RSTn low while VDDC ramps.
+
+### Gate-oxide rating
+
+The kit's process specification (SG13G2 Process Specification, Rev. 1.2, sections 2.4 HV-NMOS and
+2.5 HV-PMOS) rates the thick-oxide devices at a VGS of at most 3.3 V at 27 C, for gate lengths of at
+least 0.6 um (HV-NMOS) and 0.5 um (HV-PMOS). Every analog device of the macro is thick-oxide, and
+most are 0.45 um (NMOS) and 0.4 um (PMOS) long, shorter than the lengths that the rating covers.
+The table lists, from the schematics, the device classes that hold more than 3.3 V across the gate
+when VDD is at 3.6 V, the top of both the read range and the program supply.
+
+| operation at VDD = 3.6 V | devices with the full VDD across the gate |
+|---|---|
+| standby | in every CMOS gate on VDD, the conducting device of each stage (shifter latches and outputs, row-driver and SL-driver logic, the flip-flops' enable chain, output inverters and NAND latches, the compare's latch, the detector's output stages); the StrongARM reset devices; the SL pull-down (48 um NMOS, gate at VDD) |
+| read and verify | as in standby, and in turn the selected row's read NMOS and RWL driver, the bit-line precharge, load and VREF string switches, the StrongARM tail and input isolation gates, and the tap-select gates |
+| programming | as in standby, and the selected row's program NMOS (160 um, WWL at VDD), the selected SL driver's pull-up (gate at VSS, source on VPGM), the program header and the WWL driver |
+
+These stresses lie outside the kit's rating. At VDD of 3.3 V or less every gate stays within the
+stated VGS, although the short gate lengths are still not covered. The datasheet gives no lifetime
+figure at 3.6 V, because the kit gives no rating from which to derive one.
 
 ## Operation
 
@@ -91,14 +108,13 @@ never judges one row against another row's data.
 
 ## Electrical characteristics
 
-The figures below are the sign-off run's own. Each table names the run that made it and whether the
-circuit was the schematic or carried extractions. In every whole-macro run (the function, read,
-verify, access, mismatch, program, current, standby, core-off and power-up rows) every drawn block
-is its extraction (capacitance only, parallel fingers written as multi-finger devices), and the
+The figures below are the sign-off run's own. Each table names the run that made it, and its
+"simulated" column says what the row's bench simulates, taken from the bench's deck and the drawn
+blocks' layout keys in the configuration. "Every drawn block extracted" means that every drawn block
+is its extraction (capacitance only, parallel fingers written as multi-finger devices), while the
 fuses, the sequencer's output buffers and the wiring between blocks are schematic or estimates. The
-tables' netlist column, copied from the sign-off values, reads "schematic" for those runs too, and
-does not tell them apart. The model's rows and the mismatch_verify and por_mismatch rows run block
-benches on the schematic alone.
+read and verify benches hold the shifters that those operations never move at their idle rails,
+which the column names as held idle.
 
 ### Access time
 
