@@ -3,16 +3,25 @@
 .subckt squef_por VDDC PGMOK PGMOKB VDD VSS
 
 * sense
-XM1 S VDDC VSS VSS sg13_hv_nmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; long, so S falls near 0.85 V of VDDC
+* The release must track the level shifters' take-over, where a 2 um by 0.45 um input NMOS beats a
+* PMOS latch with its gate at VSS. The sense devices are therefore of the shifters' own short length
+* at the least width, so that they follow its corner and temperature, and four are stacked to make
+* them weaker than the shifters' against the load, which sets the release about 90 mV above the
+* take-over. Longer or wider sense devices tracked the shifters' corners worse.
+XM1A NS1 VDDC VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; shifter input length, least width
+XM1B NS2 VDDC NS1 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XM1A
+XM1C NS3 VDDC NS2 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XM1A
+XM1D S VDDC NS3 VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as XM1A
 
 * load
-* Every load gate sits on VDDC, so the load weakens as VDDC rises and carries about 0.2 uA once it
-* is up. Keep the stack at five, because ten in series made the VDD-ramp transient fail to converge.
-XM2 L1 VDDC VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
-XM3 L2 VDDC L1 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
-XM4 L3 VDDC L2 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
-XM5 L4 VDDC L3 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
-XM6 S VDDC L4 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+* Every load gate sits on VSS, as the gate of a shifter's latch PMOS does, so the load follows that
+* PMOS with VDD and corner. It carries about 0.6 uA once VDDC is up (ff, 3.6 V, 125 C). Keep the
+* stack at five, because ten in series made the VDD-ramp transient fail to converge.
+XM2 L1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+XM3 L2 VSS L1 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+XM4 L3 VSS L2 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+XM5 L4 VSS L3 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
+XM6 S VSS L4 VDD sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; five in series, longest drawn
 
 * start-up coupling
 * S is tied to VDD by a capacitor so that PGMOK stays low while VDD ramps faster than the load can follow.

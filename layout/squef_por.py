@@ -10,14 +10,11 @@ GDS = os.environ.get("SQUEF_GDS", "build/gds/squef_por.gds")
 sheet = Sheet("squef_por")
 box, label, pcell, pin, drop, stack, row = sheet.box, sheet.label, sheet.pcell, sheet.pin, sheet.drop, sheet.stack, sheet.row
 
-# Device rows, each device as (w, l, gate of each finger, strips from the left). The long sense
-# and load devices come first in their rows, all in one orientation.
+# Device rows, each device as (w, l, gate of each finger, strips from the left). The sense and
+# load stacks come first in their rows, each one device of fingers in series on one diffusion, so
+# that every long gate lies in one orientation and the stacks' inner nodes need no wire.
 pmos = [
-    (0.3, 10, ["VDDC"], ["VDD", "L1"]),
-    (0.3, 10, ["VDDC"], ["L1", "L2"]),
-    (0.3, 10, ["VDDC"], ["L2", "L3"]),
-    (0.3, 10, ["VDDC"], ["L3", "L4"]),
-    (0.3, 10, ["VDDC"], ["L4", "S"]),
+    (1.5, 10, ["VSS"] * 5, ["VDD", None, None, None, None, "S"]),
     (0.3, 0.45, ["S"], ["VDD", "P1"]),
     (0.3, 0.45, ["S"], ["P1", "A"]),
     (0.3, 1.0, ["A"], ["P1", "VSS"]),
@@ -26,7 +23,7 @@ pmos = [
     (1, 0.45, ["PGMOK"], ["VDD", "PGMOKB"]),
 ]
 nmos = [
-    (1.2, 10, ["VDDC"], ["VSS", "S"]),
+    (1.2, 0.45, ["VDDC"] * 4, ["VSS", None, None, None, "S"]),
     (0.3, 0.45, ["S"], ["VSS", "N1"]),
     (0.3, 0.45, ["S"], ["N1", "A"]),
     (0.3, 0.45, ["A"], ["N1", "VDD"]),

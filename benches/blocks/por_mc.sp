@@ -40,12 +40,17 @@ Xfree4 din4 dinb4 vdd 0 dout4 doutb4 vdd 0 squef_ls
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* A charge tolerance of 1 fC instead of ngspice's 10 fC, because 2 of 200 samples (tt and fs,
+* 2.7 V, -40 C) stopped with 'timestep too small' on PGMOKB as the trigger threw over.
+option method=gear reltol=1e-4 chgtol=1e-15
 * Steps of at most 100 ns, because with 200 ns one mismatch sample (tt, -40 C, seed 41) stopped
 * with 'timestep too small' on S as the detector's Schmitt trigger threw over.
+* Stop at 92 us, with VDDC at 1.15 V, past every release. An earlier or faster ramp moved the
+* figures by up to 2.5 mV, as much as halving the step did, while the shorter run takes the same
+* time points and gives the same figures.
 save vdd vddc pgmok fout1 fout2 dout1 dout2 dout3 dout4
 echo "por_mc: running the VDDC ramp"
-tran 20n 110u 0 100n
+tran 20n 92u 0 100n
 
 * release level of the detector
 let vsup = v(vdd)[0]
@@ -73,11 +78,13 @@ let take34 = vflip3*(vflip3 ge vflip4) + vflip4*(vflip3 lt vflip4)
 let ls_take_v = take12*(take12 ge take34) + take34*(take12 lt take34)
 echo "ls_take_v = $&ls_take_v"
 
-* margin: the release must come above every shifter's take-over level and below 1.08 V, the least
+* margins: the release must come above every shifter's take-over level and below 1.08 V, the least
 * core supply of the operating range
-let above = por_release_v-ls_take_v
-let below = 1.08-por_release_v
-let por_margin_v = above*(above lt below) + below*(above ge below)
+let por_above_v = por_release_v-ls_take_v
+let por_below_v = 1.08-por_release_v
+let por_margin_v = por_above_v*(por_above_v lt por_below_v) + por_below_v*(por_above_v ge por_below_v)
+echo "por_above_v = $&por_above_v"
+echo "por_below_v = $&por_below_v"
 echo "por_margin_v = $&por_margin_v"
 .endc
 .end

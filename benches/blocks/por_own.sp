@@ -44,10 +44,11 @@ Xfree4 din4 dinb4 vdd 0 dout4 doutb4 vdd 0 squef_ls
 set num_threads=1
 option method=gear reltol=1e-4
 * Steps of at most 100 ns, as in the mismatch bench, where 200 ns steps stopped one sample with
-* 'timestep too small' as the detector's Schmitt trigger threw over.
+* 'timestep too small' as the detector's Schmitt trigger threw over. The run stops at 92 us, with
+* VDDC at 1.15 V, past every release, as the mismatch bench's does.
 save vdd vddc pgmok fout1 fout2 dout1 dout2 dout3 dout4
 echo "por_own: running the VDDC ramp"
-tran 20n 110u 0 100n
+tran 20n 92u 0 100n
 
 * release level of the detector
 let vsup = v(vdd)[0]
