@@ -339,3 +339,27 @@ README gives the CI run's figures.
      - inconsistency
      - Figure corrected in the plan.
      - None needed: a plan figure; no bench depends on it.
+   * - 41
+     - The power-on release had no margin at the slow, hot corner. The drawn detector released
+       18.4 mV above the shifters' take-over at ss, 2.7 V and 125 C, and 2 of 40 schematic mismatch
+       samples there, with another seed, released 3.0 mV below it, while por_mismatch ran at tt
+       only.
+     - a shifter released before it can take its input; state undefined in a slow ramp or a
+       brown-out
+     - Four stacked sense NMOS of the shifters' own 0.45 um length against a load gated by VSS,
+       so that the release follows the take-over over corner and temperature, 85.9 to 175.3 mV
+       above it (see the power-on release failure note).
+     - ``por_release`` of ``squef_por.toml`` at 50 mV at every corner, 2.7 and 3.6 V, -40 and
+       125 C; own row ``por_mismatch_low`` (50 samples at fs, 2.7 V, -40 C, where the corner runs
+       put the release least above take-over).
+   * - 48
+     - One release level could not sit midway at every corner: it spanned 0.627 V to 0.952 V and
+       moved 112 mV with VDD, so raising it by 53 mV would have left sf, -40 C, 3.6 V about 75 mV
+       under 1.08 V.
+     - risks the power-on budget on the high side
+     - The release's rise with VDD is 60 to 78 mV, and its distance above take-over varies by
+       about 90 mV instead of 180 mV, so it lies 92.4 mV or more below 1.08 V (ss, 3.6 V, -40 C).
+       PGMOK falls 13 to 27 mV below the release.
+     - ``por_release`` of ``squef_por.toml``; own row ``por_mismatch_high`` (50 samples at ss,
+       3.6 V, -40 C, where the corner runs put the release nearest 1.08 V). No brown-out bench
+       is in this tree yet.
