@@ -190,3 +190,13 @@ the circuit or to the solver settings can stop one of them again.
 In the local `.ci/run` of 3a8cb39 all six runs finished with these settings and the row is met, with
 at most 0.444 uA in any fuse (ff, -40 C). The other five gave 0.318 uA (ss, -40 C), 0.229 uA (sf,
 -40 C), 0.283 uA (ss, 125 C), 0.130 uA (ff, 125 C) and 0.245 uA (sf, 125 C).
+
+With the detector of e315d57 (four stacked 0.45 um sense NMOS against a load gated by VSS, its
+extraction in every run) all six runs of `signoff sim signoff/squef.toml powerup --corner ff,ss,sf
+--at vdd=3.6 --at temp=-40,125` finish, with at most 0.419 uA in any fuse:
+
+| corner, 3.6 V | -40 C | 125 C |
+|---|---|---|
+| ss | 0.316 uA | 0.278 uA |
+| ff | 0.419 uA | 0.130 uA |
+| sf | 0.230 uA | 0.241 uA |
