@@ -26,9 +26,9 @@ XMH1 HGB HDRB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMH2 HGB HDRB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off in standby, kept small
 * The header must turn off well after every SL pull-up, so that a reset or a PGMOK drop in the
 * middle of a pulse lets SL down through its own driver before VPGM can collapse through the fuse.
-XMH3 HG HGB VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, off in about 100 ns, several times slower than any SL pull-up's gate
+XMH3 HG HGB VDD VDD sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, off 0.2 to 0.4 us after its input at ss, several times slower than any SL pull-up's gate
 XMH4 HG HGB VSS VSS sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, so VPGM rises slowly and kicks no released SL
-XMH VPGMH HG VDD VDD sg13_hv_pmos w=800u l=0.4u ng=80 as=155p ad=152p ps=851u pd=830.4u ; 9 Ohm at ss 3.6 V 125 C for 22 mA
+XMH VPGMH HG VDD VDD sg13_hv_pmos w=1360u l=0.4u ng=136 as=261.3p ad=258.4p ps=1432.26u pd=1411.68u ; 5.3 Ohm at ss 3.6 V 125 C, so SL jumps less when the fuse blows
 
 * VPGM rail from the header in the middle of the SL-driver row to column 7 (estimate): 600 um of
 * 10 um TopMetal1
@@ -110,37 +110,37 @@ xsl6 SLEN6 SLENB6 REL6 RELB6 LOADB SLD6 VPGM VDD VSS squef_sldrv
 xsl7 SLEN7 SLENB7 REL7 RELB7 LOADB SLD7 VPGM VDD VSS squef_sldrv
 
 * SL straps, driver to row 3 (estimate, 0.75 Ohm a cell pitch)
-* The first link also carries the drawn wiring that the capacitance-only extractions leave out: 0.45
+* The first link also carries the drawn wiring that the capacitance-only extractions leave out: 0.52
 * Ohm in the SL driver and 1.45 Ohm on the cell's side of the fuse, at typical sheet and cut values.
-xstrap0_0 SLD0 SL0_0 Rparasitic r=2.65
+xstrap0_0 SLD0 SL0_0 Rparasitic r=2.72
 xstrap0_1 SL0_0 SL0_1 Rparasitic r=0.75
 xstrap0_2 SL0_1 SL0_2 Rparasitic r=0.75
 xstrap0_3 SL0_2 SL0_3 Rparasitic r=0.75
-xstrap1_0 SLD1 SL1_0 Rparasitic r=2.65
+xstrap1_0 SLD1 SL1_0 Rparasitic r=2.72
 xstrap1_1 SL1_0 SL1_1 Rparasitic r=0.75
 xstrap1_2 SL1_1 SL1_2 Rparasitic r=0.75
 xstrap1_3 SL1_2 SL1_3 Rparasitic r=0.75
-xstrap2_0 SLD2 SL2_0 Rparasitic r=2.65
+xstrap2_0 SLD2 SL2_0 Rparasitic r=2.72
 xstrap2_1 SL2_0 SL2_1 Rparasitic r=0.75
 xstrap2_2 SL2_1 SL2_2 Rparasitic r=0.75
 xstrap2_3 SL2_2 SL2_3 Rparasitic r=0.75
-xstrap3_0 SLD3 SL3_0 Rparasitic r=2.65
+xstrap3_0 SLD3 SL3_0 Rparasitic r=2.72
 xstrap3_1 SL3_0 SL3_1 Rparasitic r=0.75
 xstrap3_2 SL3_1 SL3_2 Rparasitic r=0.75
 xstrap3_3 SL3_2 SL3_3 Rparasitic r=0.75
-xstrap4_0 SLD4 SL4_0 Rparasitic r=2.65
+xstrap4_0 SLD4 SL4_0 Rparasitic r=2.72
 xstrap4_1 SL4_0 SL4_1 Rparasitic r=0.75
 xstrap4_2 SL4_1 SL4_2 Rparasitic r=0.75
 xstrap4_3 SL4_2 SL4_3 Rparasitic r=0.75
-xstrap5_0 SLD5 SL5_0 Rparasitic r=2.65
+xstrap5_0 SLD5 SL5_0 Rparasitic r=2.72
 xstrap5_1 SL5_0 SL5_1 Rparasitic r=0.75
 xstrap5_2 SL5_1 SL5_2 Rparasitic r=0.75
 xstrap5_3 SL5_2 SL5_3 Rparasitic r=0.75
-xstrap6_0 SLD6 SL6_0 Rparasitic r=2.65
+xstrap6_0 SLD6 SL6_0 Rparasitic r=2.72
 xstrap6_1 SL6_0 SL6_1 Rparasitic r=0.75
 xstrap6_2 SL6_1 SL6_2 Rparasitic r=0.75
 xstrap6_3 SL6_2 SL6_3 Rparasitic r=0.75
-xstrap7_0 SLD7 SL7_0 Rparasitic r=2.65
+xstrap7_0 SLD7 SL7_0 Rparasitic r=2.72
 xstrap7_1 SL7_0 SL7_1 Rparasitic r=0.75
 xstrap7_2 SL7_1 SL7_2 Rparasitic r=0.75
 xstrap7_3 SL7_2 SL7_3 Rparasitic r=0.75

@@ -8,7 +8,7 @@
 * kept slow, because every SL edge charges the cells of the column through their fuses.
 XM1 PGB SLENB VDD VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the second stage only
 XM2 PGB SLENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; off in standby, kept small
-XM3 PG PGB VDD VDD sg13_hv_pmos w=0.3u l=0.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, sets the SL fall, which must end within the five release clocks before WWL falls
+XM3 PG PGB VDD VDD sg13_hv_pmos w=0.5u l=0.8u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, sets the SL fall, which must end within the five release clocks before WWL falls; widened with XM10 to keep its slew
 XM4 PG PGB VSS VSS sg13_hv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak, sets the SL rise, slow enough that the column's other fuses see little edge current
 
 * bleed
@@ -47,7 +47,7 @@ XM21 NG LOADB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * source-line switches
 * The pull-up well sits on VDD, not VPGM. On VPGM its drain junction kicked every released SL up when
 * the header turned on, and the SLs discharged through the fuses of the selected row.
-XM10 SL PG VPGM VDD sg13_hv_pmos w=600u l=0.4u ng=60 as=117p ad=114p ps=643.4u pd=622.8u ; 13 Ohm at ss 3.6 V 125 C for 22 mA
+XM10 SL PG VPGM VDD sg13_hv_pmos w=1000u l=0.4u ng=100 as=192.9p ad=190p ps=1058.58u pd=1038u ; 10.7 Ohm at ss 3.6 V 125 C, so SL jumps less when the fuse blows
 XM11 SL NG VSS VSS sg13_hv_nmos w=48u l=0.45u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u ; with the read switch, under 150 Ohm at 2.7 V hot and cold
 
 .ends squef_sldrv

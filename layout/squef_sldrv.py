@@ -14,8 +14,8 @@ contact_row, tap, pin, drop, row = sheet.contact_row, sheet.tap, sheet.pin, shee
 
 # Switch current density. The kit's technology LEF gives DC limits of 1 mA/um for Metal1, 2 mA/um
 # for Metal2 to Metal4 and 0.4 mA for each Via1 to Via3 cut, applied here as the 125 C rule. The
-# 22 mA of a program pulse splits over the 60 PMOS fingers, so an inner strip carries two fingers'
-# 0.73 mA. The VPGM and SL buses are 4 um of Metal2 to Metal4 (24 mA) with vias between their
+# 22 mA of a program pulse splits over the 100 PMOS fingers, so an inner strip carries two fingers'
+# 0.44 mA. The VPGM and SL buses are 4 um of Metal2 to Metal4 (24 mA) with vias between their
 # layers. The pull-down carries only read current, but is drawn to the same rule, each strip a
 # 0.5 um stack of Metal2 to Metal4 over 20 cuts of every via.
 #
@@ -24,7 +24,7 @@ contact_row, tap, pin, drop, row = sheet.contact_row, sheet.tap, sheet.pin, shee
 # of both nets side by side put 343 fF between SL and VPGM, and a released SL, which floats,
 # followed every dip of VPGM and drove the charge through its fuses. Between the stacks the PCell's
 # 0.16 um of Metal1 carries at most the 0.09 mA of 1.25 um of finger.
-PULLUP_W, PULLUP_FINGERS, PULLUP_L = 600, 60, 0.4
+PULLUP_W, PULLUP_FINGERS, PULLUP_L = 1000, 100, 0.4
 PULLDOWN_W, PULLDOWN_FINGERS, PULLDOWN_L = 48, 8, 0.45
 BUS = 4.0
 STACK = ("Metal2", "Metal3", "Metal4")
@@ -142,7 +142,7 @@ for index in range(0, PULLDOWN_FINGERS + 1, 2):
 X0 = pullup_end + 5.5
 pmos = [
     (2, 0.4, ["SLENB"], ["VDD", "PGB"]),
-    (0.3, 0.8, ["PGB"], ["VDD", "PG"]),
+    (0.5, 0.8, ["PGB"], ["VDD", "PG"]),
     (0.3, 4, ["SL"], ["VDD", "SLB"]),
     (0.5, 0.4, ["SLB"], ["VDD", "SLH"]),
     (1.5, 0.4, ["SLH", "SLEN", "SLREL"], ["VDD", None, None, "NG"]),

@@ -38,7 +38,7 @@ STRIP_VIAS = ("Via1", "Via2", "Via3")
 STEP = 0.05
 
 # Drawn geometry, as placed by layout/squef_sldrv.py and layout/squef_core.py
-PULLUP = {"fingers": 60, "pitch": 0.78, "finger": 10.0, "y0": 0.0}
+PULLUP = {"fingers": 100, "pitch": 0.78, "finger": 10.0, "y0": 0.0}
 VPGM_BUS = (-6.0, -2.0)
 SL_BUS = (11.0, 15.0)
 PROGRAM = {"fingers": 16, "pitch": 0.83, "finger": 10.0}

@@ -233,22 +233,14 @@ def fuse_currents(waves):
     return found
 
 
-def program_currents(waves, selected):
+def program_currents(waves, selected, to_end=False):
     """The selected fuse's least current over the middle of its pulse, and the most in any other fuse
-    while the selected word line is up (from 10% of its swing rising to 50 ns after it falls back)."""
+    while the selected word line is up (from 10% of its swing rising to 50 ns after it falls back, or
+    to the end of the run with to_end)."""
     time, currents = waves["time"], fuse_currents(waves)
-    names = [name for name in waves if re.search(r"wwl\d$", name)]
-    if len(names) != 1:
-        raise BenchError(f"{len(names)} word lines saved, not the selected one alone")
-    wordline = waves[names[0]]
-    swing = max(wordline)
-    if swing < 1.0:
-        raise BenchError(f"the word line peaks at {swing:.3g} V, so nothing was programmed")
-    rises, falls = crossings(time, wordline, 0.1 * swing, "rise"), crossings(time, wordline, 0.1 * swing, "fall")
-    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
-        raise BenchError(f"the word line rose {len(rises)} and fell {len(falls)} times, not once each")
+    rise, fall = word_line_window(waves)
     # Take the tail too, because a pulse cut short lets SL and VPGM down after the word line.
-    first, last = rises[0], falls[0] + 50e-9
+    first, last = rise, (time[-1] if to_end else fall + 50e-9)
     if last > time[-1]:
         raise BenchError(f"the run ends {(last - time[-1]) * 1e9:.1f} ns before the window after the word line falls")
     chosen = [abs(value) for value in currents[selected]]
@@ -263,9 +255,80 @@ def program_currents(waves, selected):
     return min(inner), others
 
 
+def word_line_window(waves):
+    """From the selected word line's rise (10% of its swing) to 50 ns after it falls back."""
+    time = waves["time"]
+    names = [name for name in waves if re.search(r"wwl\d$", name)]
+    if len(names) != 1:
+        raise BenchError(f"{len(names)} word lines saved, not the selected one alone")
+    wordline = waves[names[0]]
+    swing = max(wordline)
+    if swing < 1.0:
+        raise BenchError(f"the word line peaks at {swing:.3g} V, so nothing was programmed")
+    rises, falls = crossings(time, wordline, 0.1 * swing, "rise"), crossings(time, wordline, 0.1 * swing, "fall")
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise BenchError(f"the word line rose {len(rises)} and fell {len(falls)} times, not once each")
+    return rises[0], falls[0]
+
+
+def blow_fall(waves, selected):
+    """The selected fuse's largest current and the time in which it falls from 90% to 10% of that at
+    the blow. The current must stay below 10% from then until the word line falls, and the selected
+    SL must rise meanwhile, which tells a blow from the end of the pulse."""
+    time = waves["time"]
+    chosen = [abs(value) for value in fuse_currents(waves)[selected]]
+    isel = max(chosen)
+    lines = [name for name in waves if re.search(r"sld\d$", name)]
+    if lines != [f"xdut.xarray.sld{selected[-1]}"]:
+        raise BenchError(f"saved SL nodes {lines}, not the selected column's SL alone")
+    sl = waves[lines[0]]
+    _, fall = word_line_window(waves)
+    lows = [moment for moment in crossings(time, chosen, 0.1 * isel, "fall") if moment < fall]
+    if not lows:
+        raise BenchError(f"the selected fuse {selected} never fell below 10% of {isel * 1e3:.2f} mA, so it did not blow")
+    low = lows[0]
+    after = [value for moment, value in zip(time, chosen) if low < moment <= fall]
+    if after and max(after) >= 0.1 * isel:
+        raise BenchError(f"the selected fuse {selected} carried {max(after) * 1e3:.2f} mA again after its blow")
+    highs = [moment for moment in crossings(time, chosen, 0.9 * isel, "fall") if moment < low]
+    if not highs:
+        raise BenchError(f"the selected fuse {selected} never carried 90% of {isel * 1e3:.2f} mA before its blow")
+    before, after = value_at(time, sl, highs[-1]), value_at(time, sl, low)
+    if after <= before:
+        raise BenchError(f"SL fell from {before:.3f} V to {after:.3f} V as the current fell, so the pulse ended without a blow")
+    return isel, low - highs[-1]
+
+
+def brownout_release(waves, selected):
+    """1 if the selected SL came down through its own driver once PGMOK fell in the middle of the
+    pulse: SL below 10% of VDD while the header still held VPGM above 90%, and at the end of the
+    run SL below 50 mV, the pull-up and header gates off (above 90% of VDD) and the pull-down gate
+    on (above half VDD); else 0."""
+    time, vdd = waves["time"], max(column(waves, "vdd"))
+    column_name = selected[-1]
+    sl = column(waves, f"xdut.xarray.sld{column_name}")
+    vpgm, header = column(waves, "xdut.xarray.vpgm"), column(waves, "xdut.xarray.hg")
+    pullup, pulldown = column(waves, f"xdut.xarray.xsl{column_name}.pg"), column(waves, f"xdut.xarray.xsl{column_name}.ng")
+    rise, fall = word_line_window(waves)
+    drops = [moment for moment in crossings(time, column(waves, "xdut.pgmok"), vdd / 2, "fall") if rise < moment < fall]
+    if not drops:
+        raise BenchError("PGMOK did not fall while the word line was up, so the pulse saw no brown-out")
+    lows = [moment for moment in crossings(time, sl, 0.1 * vdd, "fall") if moment > drops[0]]
+    held = value_at(time, vpgm, lows[0]) if lows else 0.0
+    print(f"brownout: PGMOK fell at {drops[0] * 1e9:.1f} ns, the word line at {fall * 1e9:.1f} ns")
+    if lows:
+        print(f"brownout: SL below 10% at {lows[0] * 1e9:.1f} ns with VPGM at {held:.3f} V")
+    else:
+        print("brownout: SL never fell below 10% of VDD")
+    print(f"brownout: at the end SL {sl[-1] * 1e3:.1f} mV, pull-up gate {pullup[-1]:.3f} V, "
+          f"header gate {header[-1]:.3f} V, pull-down gate {pulldown[-1]:.3f} V")
+    ends = sl[-1] < 0.05 and pullup[-1] > 0.9 * vdd and header[-1] > 0.9 * vdd and pulldown[-1] > vdd / 2
+    return int(bool(lows) and held > 0.9 * vdd and ends)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Figures of the whole-macro benches from their waveforms")
-    parser.add_argument("bench", choices=["macro", "read", "verify", "program", "powerup"])
+    parser.add_argument("bench", choices=["macro", "read", "verify", "program", "blow", "brownout", "powerup"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder with waves.txt and run.log")
     options = parser.parse_args(arguments)
     folder = Path(options.dir)
@@ -276,12 +339,20 @@ def main(arguments=None):
             print(f"errors = {errors}")
             if options.bench == "read":
                 print(f"access_ns = {access_ns(waves, reads):.3f}")
-        elif options.bench == "program":
+        elif options.bench in ("program", "blow", "brownout"):
             selected = [value for kind, value in read_expectations(folder / "run.log") if kind == "selected"]
             if len(selected) != 1:
                 raise BenchError("the deck must name exactly one selected fuse")
-            isel, iunsel = program_currents(waves, selected[0])
-            print(f"isel_ma = {isel * 1e3:.4f}")
+            # After a brown-out SL can fall through its bleed well after the word line
+            isel, iunsel = program_currents(waves, selected[0], to_end=options.bench == "brownout")
+            if options.bench == "blow":
+                peak, fall = blow_fall(waves, selected[0])
+                print(f"iblow_ma = {peak * 1e3:.4f}")
+                print(f"blow_fall_ns = {fall * 1e9:.3f}")
+            else:
+                print(f"isel_ma = {isel * 1e3:.4f}")
+            if options.bench == "brownout":
+                print(f"sl_down = {brownout_release(waves, selected[0])}")
             print(f"iunsel_ua = {iunsel * 1e6:.4f}")
         else:
             worst = max(abs(value) for values in fuse_currents(waves).values() for value in values)

@@ -271,3 +271,153 @@ def test_garbled_input_fails(tmp_path):
     assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
     write_case(tmp_path, read_run([0xA5, 0x5A], start=0x5A), ["dout_start 0x5A", "dout 0xA5"])
     assert squef_check.main(["read", "--dir", str(tmp_path)]) == 1
+
+
+def blow_case(folder, selected_ma, fall_ns, others_ua, left_ma=0.4, again=False, blows=True):
+    """r3c7 programmed while WWL3 is up from 80 to 320 ns: its current rises at 100 ns, falls
+    linearly over fall_ns from 200 ns to left_ma while SL7 rises from 3.0 V to 3.6 V, and stops with
+    SL at 300 ns. Others carry a 5 ns bump at the blow. With again, the selected current comes back
+    at 250 ns; without blows, it holds until 300 ns."""
+    fuse_case(folder, selected_ma, {})
+    lines = (folder / "waves.txt").read_text().splitlines()
+    header = lines[0].split() + ["v(xdut.xarray.sld7)"]
+    selected = header.index("@b.xdut.xarray.xf_r3c7.bstate[i]")
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        moment = float(words[0])
+        level = abs(float(words[selected])) * 1e3
+        sl = 3.0 * min(1.0, max(0.0, (moment - 95e-9) / 5e-9))
+        if blows and 200e-9 <= moment < 300e-9:
+            share = min(1.0, (moment - 200e-9) / (fall_ns * 1e-9))
+            level = selected_ma - share * (selected_ma - left_ma)
+            sl = 3.0 + 0.6 * share
+            if again and moment >= 250e-9:
+                level, sl = selected_ma, 3.0
+        if moment >= 300e-9:
+            sl = max(0.0, sl - 3.6 * (moment - 300e-9) / 5e-9)
+            level = min(level, left_ma) if blows else level
+        words[selected] = f"{-level * 1e-3:.9e}"
+        for (row, col), amperes in others_ua.items():
+            index = header.index(f"@b.xdut.xarray.xf_r{row}c{col}.bstate[i]")
+            if 200e-9 <= moment <= 205e-9:
+                words[index] = f"{float(words[index]) + amperes * 1e-6:.9e}"
+        rows.append(" ".join(words + [f"{sl:.9e}"]))
+    (folder / "waves.txt").write_text("\n".join([" ".join(header)] + rows) + "\n")
+
+
+@pytest.mark.parametrize("others", [{(2, 7): 75.0, (1, 7): 60.0}, {(2, 7): 60.0, (1, 7): 75.0}])
+def test_blow_figures(tmp_path, others, capsys):
+    print("checking a 25 mA fuse that blows in 5 ns, with two unequal bumps at the blow")
+    blow_case(tmp_path, 25.0, 5.0, others)
+    assert squef_check.main(["blow", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    isel, iunsel = squef_check.program_currents(waves, "r3c7")
+    assert isel == pytest.approx(25e-3, rel=1e-3)
+    # 90% to 10% of 25 mA on a linear fall to 0.4 mA over 5 ns
+    peak, fall = squef_check.blow_fall(waves, "r3c7")
+    assert peak == pytest.approx(25e-3, rel=1e-3)
+    assert fall == pytest.approx(5e-9 * 20.0 / 24.6, rel=0.02)
+    assert iunsel == pytest.approx(75.5e-6, rel=1e-3)
+    assert "iunsel_ua = 75.5" in printed
+
+
+def test_fuse_that_never_blows_fails(tmp_path):
+    print("checking that a pulse whose fuse keeps its current until SL falls is refused as a blow")
+    blow_case(tmp_path, 25.0, 5.0, {}, blows=False)
+    assert squef_check.main(["program", "--dir", str(tmp_path)]) == 0
+    assert squef_check.main(["blow", "--dir", str(tmp_path)]) == 1
+
+
+def test_fuse_that_recovers_fails(tmp_path):
+    print("checking that a fuse whose current comes back after its blow is refused")
+    blow_case(tmp_path, 25.0, 5.0, {}, again=True)
+    assert squef_check.main(["blow", "--dir", str(tmp_path)]) == 1
+
+
+def test_blow_left_above_a_tenth_fails(tmp_path):
+    print("checking that a fall to 5 mA of 25 mA is not a blow")
+    blow_case(tmp_path, 25.0, 5.0, {}, left_ma=5.0)
+    assert squef_check.main(["blow", "--dir", str(tmp_path)]) == 1
+
+
+def test_blow_garbled_or_missing_fails(tmp_path):
+    print("checking that a blow run with a garbled or missing waveform fails")
+    assert squef_check.main(["blow", "--dir", str(tmp_path)]) == 1
+    blow_case(tmp_path, 25.0, 5.0, {})
+    text = (tmp_path / "waves.txt").read_text().split("\n")
+    text[7] = text[7].replace("e", "x", 1)
+    (tmp_path / "waves.txt").write_text("\n".join(text))
+    assert squef_check.main(["blow", "--dir", str(tmp_path)]) == 1
+
+
+def ramp(moment, start, stop, low, high):
+    """low before start, high after stop, a straight line between."""
+    share = min(1.0, max(0.0, (moment - start) / (stop - start)))
+    return low + share * (high - low)
+
+
+def brownout_case(folder, vpgm_fall=300e-9, sl_left=0.0, pgmok_fall=200e-9, others_ua=None):
+    """r3c7 programmed from 100 ns with WWL3 up from 80 to 320 ns. PGMOK falls at pgmok_fall, the
+    pull-up gate rises from 202 ns, SL7 falls from 3.0 V over 205 to 215 ns to sl_left, VPGM falls
+    from vpgm_fall, the header gate rises over 250 to 260 ns and the pull-down gate over 300 to 310 ns."""
+    fuse_case(folder, 25.0, others_ua or {})
+    lines = (folder / "waves.txt").read_text().splitlines()
+    extra = ["v(vdd)", "v(xdut.pgmok)", "v(xdut.xarray.sld7)", "v(xdut.xarray.vpgm)", "v(xdut.xarray.hg)",
+             "v(xdut.xarray.xsl7.pg)", "v(xdut.xarray.xsl7.ng)"]
+    rows = []
+    for line in lines[1:]:
+        moment = float(line.split()[0])
+        values = [3.6, ramp(moment, pgmok_fall, pgmok_fall + 1e-9, 3.6, 0.0),
+                  ramp(moment, 95e-9, 100e-9, 0.0, 3.0) if moment < 205e-9 else ramp(moment, 205e-9, 215e-9, 3.0, sl_left),
+                  ramp(moment, vpgm_fall, vpgm_fall + 10e-9, 3.6, 0.5), ramp(moment, 250e-9, 260e-9, 0.0, 3.6),
+                  ramp(moment, 202e-9, 212e-9, 0.0, 3.6), ramp(moment, 300e-9, 310e-9, 0.0, 3.6)]
+        rows.append(line + " " + " ".join(f"{value:.9e}" for value in values))
+    (folder / "waves.txt").write_text("\n".join([lines[0] + " " + " ".join(extra)] + rows) + "\n")
+
+
+@pytest.mark.parametrize("others", [{(2, 7): 30.0, (0, 3): 12.0}, {(2, 7): 12.0, (0, 3): 30.0}])
+def test_brownout_driver_takes_sl_down(tmp_path, others, capsys):
+    print("checking a brown-out whose SL falls through its driver before the header lets go")
+    brownout_case(tmp_path, others_ua=others)
+    assert squef_check.main(["brownout", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "sl_down = 1" in printed
+    assert "iunsel_ua = 30.0" in printed
+    waves = squef_check.read_waves(tmp_path / "waves.txt")
+    assert squef_check.brownout_release(waves, "r3c7") == 1
+
+
+@pytest.mark.parametrize("change", [{"vpgm_fall": 204e-9}, {"sl_left": 0.2}])
+def test_brownout_through_the_fuse_or_left_up_is_flagged(tmp_path, change, capsys):
+    print(f"checking that {change} gives sl_down = 0")
+    brownout_case(tmp_path, **change)
+    assert squef_check.main(["brownout", "--dir", str(tmp_path)]) == 0
+    assert "sl_down = 0" in capsys.readouterr().out
+
+
+def test_brownout_without_a_drop_fails(tmp_path):
+    print("checking that a run whose PGMOK falls only after the word line fails")
+    brownout_case(tmp_path, pgmok_fall=330e-9)
+    assert squef_check.main(["brownout", "--dir", str(tmp_path)]) == 1
+
+
+def test_brownout_missing_node_fails(tmp_path):
+    print("checking that a brown-out run without PGMOK saved fails")
+    brownout_case(tmp_path)
+    lines = (tmp_path / "waves.txt").read_text().splitlines()
+    index = lines[0].split().index("v(xdut.pgmok)")
+    kept = [" ".join(word for position, word in enumerate(line.split()) if position != index) for line in lines]
+    (tmp_path / "waves.txt").write_text("\n".join(kept) + "\n")
+    assert squef_check.main(["brownout", "--dir", str(tmp_path)]) == 1
+
+
+def test_brownout_tail_after_the_word_line(tmp_path, capsys):
+    print("checking that a brown-out counts a 60 uA bump 70 ns after its word line falls")
+    brownout_case(tmp_path, others_ua={(2, 7): 20.0})
+    add_bump(tmp_path, "r1c7", 390e-9, 395e-9, 60e-6)
+    assert squef_check.main(["program", "--dir", str(tmp_path)]) == 0
+    assert "iunsel_ua = 20.0" in capsys.readouterr().out
+    assert squef_check.main(["brownout", "--dir", str(tmp_path)]) == 0
+    assert "iunsel_ua = 60.0" in capsys.readouterr().out

@@ -57,7 +57,7 @@ XMH1 hgb hdrenb vdd vdd sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4
 XMH2 hgb hdrenb 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as in the array
 XMH3 hg hgb vdd vdd sg13_hv_pmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as in the array
 XMH4 hg hgb 0 0 sg13_hv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array
-XMH vpgm hg vdd vdd sg13_hv_pmos w=800u l=0.4u ng=80 as=155p ad=152p ps=851u pd=830.4u ; as in the array
+XMH vpgm hg vdd vdd sg13_hv_pmos w=1360u l=0.4u ng=136 as=261.3p ad=258.4p ps=1432.26u pd=1411.68u ; as in the array
 
 * word-line sense, as placed in the array, rows 2 and 3 held low
 XMW1 wla1 wwl0 vdd vdd sg13_hv_pmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as in the array

@@ -33,7 +33,7 @@ xb3 ft3 BL3 RWL3 WWL3 VSSB squef_bit
 
 * Program header as placed in the array, its gate held at a level
 .subckt header VPGM G VDD
-xm VPGM G VDD VDD sg13_hv_pmos w=800u l=0.4u ng=80 as=155p ad=152p ps=851u pd=830.4u
+xm VPGM G VDD VDD sg13_hv_pmos w=1360u l=0.4u ng=136 as=261.3p ad=258.4p ps=1432.26u pd=1411.68u
 .ends header
 
 * supplies
@@ -71,7 +71,7 @@ xrbl rbl vdd 0 rppd w=1u l=30.7u
 * strips on SL, and the source strips, VSSB bus and trunk under the program NMOS.
 xpd pslen pslenb pslrel pslrelb ploadb psl pvpgm vdd 0 squef_sldrv
 xphdr pvpgm 0 vdd header
-xpwire psl pslc Rparasitic r=1.90
+xpwire psl pslc Rparasitic r=1.97
 xpcol pslc 0 0 0 0 0 0 0 0 0 0 0 vdd pvssbc column r3=100
 xpreturn pvssbc pvssb Rparasitic r=0.894
 xpvss pvssb 0 Rparasitic r=3
