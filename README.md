@@ -47,17 +47,20 @@ the run that covers each are in `doc/design_review.rst`.
 | verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
 | access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.51 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions |
 | column (`squef_core.toml`, `squef_col.toml`) | `column.errors`, a drawn column alone | 0 bits | 0 and 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
-| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 21.42 mA (28.23 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance |
-| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 43.42 uA | ss, 3.6 V, -40 C | met, extractions |
-| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 51.90 uA | ff, 3.6 V, -40 C | met, extractions (50 uA aim missed by 1.9 uA) |
-| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 43.42 uA | ss, 3.6 V, -40 C | met, extractions |
+| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 22.45 mA (29.77 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance (own runs, see below) |
+| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 44.60 uA | ss, 3.6 V, -40 C | met, extractions (own runs) |
+| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 56.73 uA | ff, 3.6 V, -40 C | met, extractions (own runs; 50 uA aim missed by 6.7 uA) |
+| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 43.83 uA | ss, 3.6 V, -40 C | met, extractions (own runs) |
+| program_blow (own row) | `blow.iunsel_ua`, r3c6 blowing to 3 kOhm | at most 100 uA, 50 uA aimed | 80.07 uA (57.81 at the blow itself, ss, 125 C) | ff, 3.6 V, -40 C, as SL falls at the end of the pulse | met, extractions (own runs; 50 uA aim missed) |
+| program_brownout (own row) | `brownout.iunsel_ua`, VDDC to 0.4 V mid-pulse | at most 100 uA | 43.83 uA (19.63 at 125 C) | ss, 3.6 V, -40 C | met, extractions (own runs) |
+| program_brownout_sl (own row) | `brownout.sl_down`, SL down through its own driver | 1 | 1 | ss, 3.6 V, -40 and 125 C | met, extractions (own runs) |
 | mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extractions |
 | mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met, schematic |
 | sense_margin (own row) | `sense_margin.share` | at least 0.5 | 0.815 (up to 0.842) | ff, 2.7 V, -40 C | met, extracted column |
 | por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 36.2 mV | tt, 2.7 V, 125 C | met, schematic |
 | read_current | `current.iavg_ma` | at most 2.5 mA | 0.944 mA | tt, 3.3 V, 27 C | met, extractions |
-| standby | `standby.istby_ua` | at most 2 uA | 0.467 uA | ff, 3.6 V, 125 C | met, extractions |
-| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.254 uA | ff, 3.6 V, 125 C | met, extractions |
+| standby | `standby.istby_ua` | at most 2 uA | 0.553 uA | ff, 3.6 V, 125 C | met, extractions (own run) |
+| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.340 uA | ff, 3.6 V, 125 C | met, extractions (own run) |
 | powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.444 uA | ff, 3.6 V, -40 C | met, extractions |
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extractions |
@@ -67,12 +70,15 @@ the run that covers each are in `doc/design_review.rst`.
 | logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met |
 | flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.757 ns, 0.124 ns | slow and fast Liberty, 5% derate | met |
 
+The rows marked own runs come from `signoff sim` runs of those rows alone, at their listed points,
+after the SL pull-up and the program header were widened, not from a CI run.
+
 The drawn blocks' own rows, each on its extraction at the five corners:
 
 | configuration | row | limit | worst | where |
 |---|---|---|---|---|
 | `squef_sldrv.toml` | `read_path` | at most 150 Ohm | 134.5 Ohm | ss, 2.7 V, 125 C |
-| `squef_sldrv.toml` | `program_current` | at least 20 mA | 21.95 mA | ss, 3.6 V, 125 C |
+| `squef_sldrv.toml` | `program_current` | at least 20 mA | 22.99 mA | ss, 3.6 V, 125 C |
 | `squef_rowdrv.toml` | `rwl_up`, `rwl_down` | at most 10 ns | 2.56 and 1.73 ns | ss, 2.7 V, 125 C |
 | `squef_rowdrv.toml` | `wwl_rise`, `wwl_fall` | at least 10 ns | 15.3 and 13.2 ns | ff, 3.6 V, -40 C |
 | `squef_ls.toml` | `ls_delay`, `ls_forced` | at most 5 ns, 1 | 4.34 ns, 1 | ss, 2.7 V, 125 C |
@@ -242,6 +248,8 @@ machine's speed alone moves CI's time by that much. The miss is listed in `signo
 | `verify` | 30 | 92.3 |
 | `macro` | 5 | 179.3 |
 | `program` (with the fast-corner and abort rows) | 8 | 93.7 |
+| `blow` (CPU seconds, user plus system, of one run at ss, 3.6 V, 125 C) | 6 | 93.9 |
+| `brownout` (CPU seconds, user plus system, of one run at ss, 3.6 V, 125 C) | 2 | 149.3 |
 | `current` | 1 | 61.1 |
 | `standby` | 1 | 41.9 |
 | `coreoff` | 1 | 30.3 |
@@ -278,7 +286,11 @@ machine's speed alone moves CI's time by that much. The miss is listed in `signo
 ## Benches
 
 Each whole-macro bench states the state of every fuse it uses. A fuse state is the `squef_fuse`
-resistor in series with the drawn strip, set so that the pair totals the stated value at 27 C. The
+resistor in series with the drawn strip, set so that the pair totals the stated value at 27 C. A
+fuse that blows does so after carrying 18 mA for 100 ns, near the strip's thermal time constant, and
+its current then falls from 90% to 10% in 2.2 to 2.6 ns. Heat takes about 2.7 ns to cross the strip's
+0.16 um of poly, and the link cannot open faster than its melt spreads, so the `blow` bench covers
+the fastest blow that the strip allows. The
 benches build the sequencer with a program pulse of 20 clocks (400 ns) instead of the product's 1000,
 to keep the runs short while SL's rise of up to 60 ns stays out of the middle of the pulse, where the
 selected current is judged. The `macro` bench programs with VDD stepped to 3.6 V whatever the corner's
@@ -297,6 +309,8 @@ failure note).
 | `read` | reads rows 1 and 2 (0xA5 and 0x5A of 5 kOhm and 100 Ohm) back to back, every SFF starting opposite to the first read, DOUT sampled just before the next sense | `errors`, `access_ns` (column 0) |
 | `verify` | verifies row 2 (0xA4 of 9 kOhm) with PD empty, which must pass, then row 1 (r1c0 at 3 kOhm) while PD holds row 2, which must fail; each verify first reads its row into PD | `errors` (wrong verdicts) |
 | `program` | programs r3c7, farthest from its SL driver and the VSS tap, with every fuse intact and none blowing; with `abort = 1` RSTn falls in the middle of the pulse | `isel_ma`, `iunsel_ua` |
+| `blow` | programs r3c6, whose fuse blows to 3 kOhm 100 ns into the pulse, with every other fuse intact; the other fuses are judged from the word line's rise to 50 ns after it falls, and the run fails if the selected current does not fall below a tenth while SL rises | `iunsel_ua`, `iblow_ma`, `blow_fall_ns` |
+| `brownout` | programs r3c7 with every fuse intact; ten clocks into the pulse VDDC falls to 0.4 V in 100 ns with RSTn high, so PGMOK alone ends the pulse; the other fuses are judged from the word line's rise to the end of the run | `iunsel_ua`, `sl_down` (SL came down through its driver while the header held VPGM, and ends low with the pull-up and header off and the pull-down on), `isel_ma` |
 | `current` | reads the intact row every 100 ns and averages VDD current over reads 2 and 3 | `iavg_ma` |
 | `standby` | idles after reset with the clock running | `istby_ua` |
 | `coreoff` | VDD at the corner with VDDC at 0, every shifter latch started set | `ivdd_ua` |
