@@ -22,12 +22,13 @@ SQUEF brown-out bench
 
 * Brown-out. Ten clocks into the pulse, once SL has settled at every corner, VDDC falls from its
 * corner value to 0.4 V in 100 ns and stays there, while RSTn stays high. The detector's release is
-* at least 0.63 V at every corner (ff, 125 C, 2.7 V) and lies above the shifters' take-over level,
-* so at 0.4 V no shifter follows the sequencer any more and PGMOK alone must end the pulse. A dip to
-* 0.6 V did not drop PGMOK within 300 ns at ss, 125 C. The 100 ns fall is far faster
-* than a core regulator's droop, so the shifters lose their inputs long before the detector acts.
-* The detector then takes 240 to 460 ns to drop PGMOK, and SL, VPGM and the pull-down settle over
-* some 300 ns more, so the run ends 50 clocks after the fall starts.
+* at least 0.655 V at every corner (ff, 125 C, 2.7 V) and lies above the shifters' take-over level,
+* so at 0.4 V no shifter follows the sequencer any more and PGMOK alone must end the pulse. With the
+* former detector a dip to 0.6 V did not drop PGMOK within 300 ns at ss, 125 C. The 100 ns fall is
+* far faster than a core regulator's droop, so the shifters lose their inputs long before the
+* detector acts. The detector then drops PGMOK 140 ns (-40 C) to 300 ns (125 C) after VDDC reaches
+* 0.4 V at ss, and SL, VPGM and the pull-down settle over some 200 ns more, so the run ends 50 clocks
+* after the fall starts.
 .param tbrown={tp+15*tclk} vbrown=0.4 tfall=100n
 .param tend={tbrown+50*tclk}
 

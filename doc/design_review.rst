@@ -3,12 +3,14 @@ Design review
 
 The plan was reviewed before any circuit was designed, from the specification and the plan alone,
 by working concrete cases through it by hand. A second reading of the plan added the power-up case
-(row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, the crossings and the CI run after them added rows 26 and 27, and
-the work on CI's time added rows 28 and 29, and the review of the drawn column added rows 30 to 33. Each finding is listed with its failing case, its severity, the fix that the
-design carries, and the test or run that covers it in this repository. A run named as ``bench`` at a
-corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them. Figures given as
-"in the runs made while designing" come from single ``signoff sim`` runs on the schematic; the
-README gives the CI run's figures.
+(row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, the
+crossings and the CI run after them added rows 26 and 27, the work on CI's time added rows 28 and
+29, the review of the drawn column added rows 30 to 33, the plan's 16-row section added rows 34 to
+40, and the review of the drawn macro added rows 41 to 52. Each finding is listed with its failing
+case, its severity, the fix that the design carries, and the test or run that covers it in this
+repository. A run named as ``bench`` at a corner is a bench of ``signoff/squef.toml``; ``make test``
+runs every one of them. Figures given as "in the runs made while designing" come from single
+``signoff sim`` runs on the schematic; the README gives the CI run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -352,6 +354,58 @@ README gives the CI run's figures.
      - ``por_release`` of ``squef_por.toml`` at 50 mV at every corner, 2.7 and 3.6 V, -40 and
        125 C; own row ``por_mismatch_low`` (50 samples at fs, 2.7 V, -40 C, where the corner runs
        put the release least above take-over).
+   * - 42
+     - No bench judged the other fuses' current at the moment a fuse blows. In two programs of row
+       3 back to back the other fuses of the selected column carried 52 to 77 uA at the blows,
+       against at most 51.9 uA in the program benches, whose fuses never blow.
+     - over the 50 uA aim, inside the 100 uA limit
+     - The ``blow`` bench programs r3c6 and lets it blow to 3 kOhm, judged over the whole pulse.
+       The fuse model's 100 ns timer sits near the strip's thermal time constant, and its current
+       falls from 90% to 10% in 2.2 to 2.6 ns after it fires, the fastest that heat crossing the
+       strip allows (README, Benches).
+     - Own row ``program_blow`` at ss, ff and fs, 3.6 V, -40 and 125 C.
+   * - 43
+     - CI's CPU time would not fit a two-core host. A clean-clone ``.ci/run`` took 190
+       CPU-minutes, and 125.5 minutes on two cores, past the 120-minute cut-off, before the 16-row
+       configuration is added. The README's former 249 CPU-minutes added up the wall times of
+       parallel runs.
+     - risks landing from a two-core host
+     - Each bench's CPU seconds per run are measured and listed in the README. The shifters are
+       grouped in read, program and compare banks, and the read and verify benches hold the banks
+       that those operations never move at their idle rails (31 and 21 of the 38 shifters), which
+       takes a third off each read and verify with the same verdicts and access times.
+     - CI's CPU and wall time in the README; ``ci_time`` in ``signoff/pending`` while the budget is
+       missed, with the attempts in the solver-settings failure note.
+   * - 44
+     - The datasheet told the user to keep the time at 3.6 V to the programming, while reads and
+       standby are specified up to 3.6 V, and it gave the 3.3 V gate rating without its source or
+       its gate-length condition.
+     - inconsistency; the user cannot judge the stress
+     - The datasheet states the rating from the kit's process specification (sections HV-NMOS and
+       HV-PMOS), lists the device classes that see more than 3.3 V across the gate in standby,
+       read and programming at 3.6 V, and says that this is outside the rating.
+     - The datasheet's section Gate-oxide rating.
+   * - 45
+     - The floorplan is 0.247 mm2, more than ten times the reference design's 0.0213 mm2, and is
+       mostly empty space.
+     - no chip team would place it
+     - The plan's compact macro: dense cells and a stacked column, smaller drivers and shifters, a
+       sequencer die sized to its cells (later work).
+     - None yet: ``squef_area`` in ``signoff/pending``.
+   * - 46
+     - The stretch access time is missed: 53.51 ns at ss, 2.7 V, 125 C, with whole clocks for
+       capture, precharge and develop.
+     - stretch row of the specification
+     - Half-clock phases in the sequencer, with the 16-row work, for both sizes (later work).
+     - ``access_50ns`` (stretch, printed every run); ``access_50ns`` in ``signoff/pending``.
+   * - 47
+     - The 16-row configuration's CPU budget could not hold its planned run list.
+     - risks landing from a two-core host
+     - The plan's 16-row run list: the transistor rows at the five corners' own supply and
+       temperature, 50 mismatch samples, the whole sequence at each corner, the program row and
+       standby, and the rest of the sweep on the 16-row model, within 45 CPU-minutes.
+     - None yet: the 16-row macro is not built (``squef16`` in ``signoff/pending``); the README
+       states both budgets.
    * - 48
      - One release level could not sit midway at every corner: it spanned 0.627 V to 0.952 V and
        moved 112 mV with VDD, so raising it by 53 mV would have left sf, -40 C, 3.6 V about 75 mV
@@ -361,5 +415,39 @@ README gives the CI run's figures.
        about 90 mV instead of 180 mV, so it lies 92.4 mV or more below 1.08 V (ss, 3.6 V, -40 C).
        PGMOK falls 13 to 27 mV below the release.
      - ``por_release`` of ``squef_por.toml``; own row ``por_mismatch_high`` (50 samples at ss,
-       3.6 V, -40 C, where the corner runs put the release nearest 1.08 V). No brown-out bench
-       is in this tree yet.
+       3.6 V, -40 C, where the corner runs put the release nearest 1.08 V); own rows
+       ``program_brownout`` and ``program_brownout_sl`` (VDDC falls to 0.4 V in the middle of a
+       pulse at ss, 3.6 V, -40 and 125 C).
+   * - 49
+     - The program loop's budget row gave 350 um switches and 45 Ohm, sizes that the design does
+       not have, so a compaction that followed it would miss program_selected.
+     - risks program_selected
+     - The plan's row is rewritten from the design, with at most about 12 Ohm that a change may
+       add.
+     - ``program`` at ss, 3.6 V, 125 C with the drawn loop's resistance (row program_selected).
+   * - 50
+     - The 50 uA aim at a blow needs a smaller SL jump than the planned driver gives: about
+       21.4 mA through 23 Ohm above SL is 0.49 V at ss, 3.6 V, 125 C.
+     - the blow aim; the 100 uA limit with 16 cells on an SL
+     - The SL pull-up is 1000 um and the header 1360 um, 1.7 times wider, with the pull-up gate
+       kept slow (see the blow-jump failure note). program_selected rose from 21.42 to 22.45 mA at
+       ss, 3.6 V, 125 C, meeting the 22 mA aim. The jump at the blow now gives at most 57.8 uA (ss,
+       125 C), but at -40 C the fall of SL through the blown fuse at the end of the pulse gives up
+       to 80.1 uA, so the 50 uA aim is still missed.
+     - Own row ``program_blow``; the missed aim is ``program_aims`` in ``signoff/pending``.
+   * - 51
+     - The plan's VREF capacitance rule (about eight times one bit line) contradicted its own
+       settling budget and would have made VREF 17% short at SAEN.
+     - inconsistency; would break the read threshold
+     - The rule is the 1% settling at ff with wcs passives, which the design's 0.30 pF already
+       follows; the 16-row VREF keeps the same load.
+     - The crossings record (``vref_settle``) and ``model_read`` at every corner.
+   * - 52
+     - squef_array holds 63 transistors of its own (the 800 um program header and its gate drive,
+       the word-line sense and each column's release NOR), and squef_top 38 kit inverters, none of
+       them drawn, extracted or counted in the area.
+     - the parents are not plain netlists of their children
+     - A header leaf and the release gate inside the SL driver, each drawn with its own
+       configuration, and the inverters inside the shifter leaf or the sequencer's flow (later
+       work). The 38 kit inverters now sit in the three shifter banks, still undrawn.
+     - None yet: ``loose_devices`` in ``signoff/pending``.
