@@ -219,9 +219,11 @@ that failed is listed in `signoff/pending`.
 | temperature | -40 C to 125 C |
 | clock | 50 MHz |
 
-Note that 3.6 V is above the 3.3 V gate-source rating of the kit's HV devices, and every HV device
-in the macro can see the full VDD across its gate while programming. RSTn must be low while VDDC
-ramps. Until VDDC reaches the detector's release, between 0.66 V and 0.99 V over the corners and at
+The kit's process specification (SG13G2 Process Specification, sections HV-NMOS and HV-PMOS) rates
+the thick-oxide devices at a VGS of at most 3.3 V at 27 C, for gate lengths of at least 0.6 um
+(NMOS) and 0.5 um (PMOS). At VDD above 3.3 V many of the macro's devices hold the full VDD across
+their gates in standby, read and programming alike, which lies outside that rating; the
+datasheet's section Gate-oxide rating lists them. RSTn must be low while VDDC ramps. Until VDDC reaches the detector's release, between 0.66 V and 0.99 V over the corners and at
 least 85 mV above the level at which every shifter can take its input, `squef_por` holds PGMOK low,
 which forces every level shifter into its safe state (word lines, SL drivers, header, loads,
 precharge, SAEN and compare off). PGMOK falls again 13 to 27 mV below the release.

@@ -153,3 +153,35 @@ for 5266801, and about 249 CPU-minutes of simulation against about 382. Every ro
 The worst access time moved from 53.49 ns to 53.51 ns. A read took 44.1 s and a verify 92.3 s on
 average, against 73.2 s and 151.4 s. The 30-minute aim (25 on this machine) and the 200
 CPU-minutes are still missed by a little, and the miss is listed in `signoff/pending`.
+
+## CPU budget
+
+The sign-off is now budgeted in CPU time, user plus system as `time bash .ci/run` prints it: at
+most 110 CPU-minutes for the 4-row configurations on 8 cores, and at most 100 minutes of wall time
+on two cores (`taskset -c 0,1`). A clean-clone run of a47ddf8 took 190 CPU-minutes, and 125.5
+minutes on two cores. The README's former 249 CPU-minutes added up the wall times of parallel runs.
+
+One read at tt, 2.7 V, -40 C of a47ddf8, run by hand with `rusage all` on a lightly loaded machine,
+took 44.7 s: 3,699 iterations (324 in the operating point), 916 time points (164 rejected), and
+35.7 s of its 42.5 s of analysis in loading the devices. The run held 1,352 OSDI devices (1,116
+thick-oxide MOS, the rest the kit cells' core MOS and the rppd units), 6,565 capacitors and 327
+behavioural sources, and 10,368 equations. About 4 s went to reading and expanding the netlist and
+about 6 s to the 72 ns before the first command. By block, the transistors were the eight columns
+(490), the 38 shifters (418), the SL drivers (152), the compare (67), the kit cells on VDDC (112),
+the row drivers (32), the detector (18) and the array's own (63).
+
+| attempt | change | result |
+|---|---|---|
+| 1 | the read and verify benches hold the shifters that those operations never move (31 and 21 of 38) at their idle rails through the output devices' on-resistance | the read above took 30.6 s (3,873 iterations, 501 in the operating point); the 70 read and verify decks of one sweep took 3,544 CPU-s against 4,638 for the same decks without it, both run two at a time beside other work; every verdict of the 70 decks and of the 100 mismatch samples was the same, and access moved by at most 0.200 ns (fs, 2.7 V, 125 C; 0.103 ns or less at the other 59 points); kept |
+| 2 | as 1 with reltol 2e-3 in the read and verify decks | the read above took 27.4 s (3,293 iterations) with access 0.035 ns later, and the 70 decks 2,670 CPU-s, but 4 of the 40 reads stopped with 'timestep too small' (ff, -40 C, 3.3 V; fs, 125 C, 3.6 V; sf, -40 C, 3.3 V; tt, -40 C, 3.6 V); not kept |
+| 3 | the columns' own configurations simulate the merged netlist, as the whole-macro rows do | `signoff extract` of a configuration that names the merged netlist as its extraction fails, because that netlist is made from the same extraction; not possible in this form |
+
+Starting the first read 28 ns earlier (the clock's first edge at 2 ns and RSTn released before it)
+saved 45 of 3,699 iterations, because the idle clocks cost few time points; it was not kept. A
+larger Newton limit per time point (itl4 20) changed nothing, and a gmin factor of 100 took the
+operating point from 501 to 485 iterations. Holding the compare as well would be wrong, because
+its Q inverters and leg gates switch with every read.
+
+The remaining cost is devices times iterations in the reads and verifies (140 and 30 runs). A
+budget of 110 CPU-minutes needs fewer transistors in every whole-macro run, such as the decoding on
+VDD behind fewer shifters and the other changes of the plan's section Compact macro.
