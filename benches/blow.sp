@@ -18,8 +18,7 @@ SQUEF blow bench
 .param blow_r3c0=100 blow_r3c1=100 blow_r3c2=100 blow_r3c3=100 blow_r3c4=100 blow_r3c5=100 blow_r3c6={rblow} blow_r3c7=100
 
 .include include/macro_rig.inc
-.include ../ip/squef_lsprog.sp
-.include ../ip/squef_lscmp.sp
+.include ../ip/squef_top.sp
 .include include/dq_seen.inc
 .include include/latch_start.inc
 .include include/inputs.inc

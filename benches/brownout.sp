@@ -9,8 +9,7 @@ SQUEF brown-out bench
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
-.include ../ip/squef_lsprog.sp
-.include ../ip/squef_lscmp.sp
+.include ../ip/squef_top.sp
 .include include/dq_seen.inc
 .include include/latch_start.inc
 .include include/inputs.inc

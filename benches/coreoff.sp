@@ -8,23 +8,22 @@ SQUEF core supply off
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
-.include ../ip/squef_lsprog.sp
-.include ../ip/squef_lscmp.sp
+.include ../ip/squef_top.sp
 .include include/dq_seen.inc
 .include include/inputs.inc
 
 * Shifter latches, every one set at the start: WWL, SL, header and RWL on, loads and VREF string
 * on, precharge, SAEN and CMPEN up. PGMOK must force each one off.
-.ic v(xdut.xlsread.xls_rwlen0.x)={vdd} v(xdut.xlsread.xls_rwlen0.xb)=0 v(xdut.xlsread.xls_rwlen1.x)={vdd} v(xdut.xlsread.xls_rwlen1.xb)=0 v(xdut.xlsread.xls_rwlen2.x)={vdd} v(xdut.xlsread.xls_rwlen2.xb)=0 v(xdut.xlsread.xls_rwlen3.x)={vdd} v(xdut.xlsread.xls_rwlen3.xb)=0
-.ic v(xdut.xlsprog.xls_wwlen0.x)={vdd} v(xdut.xlsprog.xls_wwlen0.xb)=0 v(xdut.xlsprog.xls_wwlen1.x)={vdd} v(xdut.xlsprog.xls_wwlen1.xb)=0 v(xdut.xlsprog.xls_wwlen2.x)={vdd} v(xdut.xlsprog.xls_wwlen2.xb)=0 v(xdut.xlsprog.xls_wwlen3.x)={vdd} v(xdut.xlsprog.xls_wwlen3.xb)=0
-.ic v(xdut.xlsprog.xls_slen0.x)={vdd} v(xdut.xlsprog.xls_slen0.xb)=0 v(xdut.xlsprog.xls_slen1.x)={vdd} v(xdut.xlsprog.xls_slen1.xb)=0 v(xdut.xlsprog.xls_slen2.x)={vdd} v(xdut.xlsprog.xls_slen2.xb)=0 v(xdut.xlsprog.xls_slen3.x)={vdd} v(xdut.xlsprog.xls_slen3.xb)=0
-.ic v(xdut.xlsprog.xls_slen4.x)={vdd} v(xdut.xlsprog.xls_slen4.xb)=0 v(xdut.xlsprog.xls_slen5.x)={vdd} v(xdut.xlsprog.xls_slen5.xb)=0 v(xdut.xlsprog.xls_slen6.x)={vdd} v(xdut.xlsprog.xls_slen6.xb)=0 v(xdut.xlsprog.xls_slen7.x)={vdd} v(xdut.xlsprog.xls_slen7.xb)=0
-.ic v(xdut.xlsprog.xls_slrel0.x)={vdd} v(xdut.xlsprog.xls_slrel0.xb)=0 v(xdut.xlsprog.xls_slrel1.x)={vdd} v(xdut.xlsprog.xls_slrel1.xb)=0 v(xdut.xlsprog.xls_slrel2.x)={vdd} v(xdut.xlsprog.xls_slrel2.xb)=0 v(xdut.xlsprog.xls_slrel3.x)={vdd} v(xdut.xlsprog.xls_slrel3.xb)=0
-.ic v(xdut.xlsprog.xls_slrel4.x)={vdd} v(xdut.xlsprog.xls_slrel4.xb)=0 v(xdut.xlsprog.xls_slrel5.x)={vdd} v(xdut.xlsprog.xls_slrel5.xb)=0 v(xdut.xlsprog.xls_slrel6.x)={vdd} v(xdut.xlsprog.xls_slrel6.xb)=0 v(xdut.xlsprog.xls_slrel7.x)={vdd} v(xdut.xlsprog.xls_slrel7.xb)=0
-.ic v(xdut.xlsprog.xls_pgmen.x)={vdd} v(xdut.xlsprog.xls_pgmen.xb)=0 v(xdut.xlsread.xls_bl_pcg.x)={vdd} v(xdut.xlsread.xls_bl_pcg.xb)=0 v(xdut.xlsread.xls_bl_loadb.x)={vdd} v(xdut.xlsread.xls_bl_loadb.xb)=0 v(xdut.xlsread.xls_saen.x)={vdd} v(xdut.xlsread.xls_saen.xb)=0
-.ic v(xdut.xlscmp.xls_vsel.x)={vdd} v(xdut.xlscmp.xls_vsel.xb)=0 v(xdut.xlscmp.xls_cmpen.x)={vdd} v(xdut.xlscmp.xls_cmpen.xb)=0 v(xdut.xlscmp.xls_pd0.x)={vdd} v(xdut.xlscmp.xls_pd0.xb)=0 v(xdut.xlscmp.xls_pd1.x)={vdd} v(xdut.xlscmp.xls_pd1.xb)=0
-.ic v(xdut.xlscmp.xls_pd2.x)={vdd} v(xdut.xlscmp.xls_pd2.xb)=0 v(xdut.xlscmp.xls_pd3.x)={vdd} v(xdut.xlscmp.xls_pd3.xb)=0 v(xdut.xlscmp.xls_pd4.x)={vdd} v(xdut.xlscmp.xls_pd4.xb)=0 v(xdut.xlscmp.xls_pd5.x)={vdd} v(xdut.xlscmp.xls_pd5.xb)=0
-.ic v(xdut.xlscmp.xls_pd6.x)={vdd} v(xdut.xlscmp.xls_pd6.xb)=0 v(xdut.xlscmp.xls_pd7.x)={vdd} v(xdut.xlscmp.xls_pd7.xb)=0
+.ic v(xdut.xls_rwlen0.x)={vdd} v(xdut.xls_rwlen0.xb)=0 v(xdut.xls_rwlen1.x)={vdd} v(xdut.xls_rwlen1.xb)=0 v(xdut.xls_rwlen2.x)={vdd} v(xdut.xls_rwlen2.xb)=0 v(xdut.xls_rwlen3.x)={vdd} v(xdut.xls_rwlen3.xb)=0
+.ic v(xdut.xls_wwlen0.x)={vdd} v(xdut.xls_wwlen0.xb)=0 v(xdut.xls_wwlen1.x)={vdd} v(xdut.xls_wwlen1.xb)=0 v(xdut.xls_wwlen2.x)={vdd} v(xdut.xls_wwlen2.xb)=0 v(xdut.xls_wwlen3.x)={vdd} v(xdut.xls_wwlen3.xb)=0
+.ic v(xdut.xls_slen0.x)={vdd} v(xdut.xls_slen0.xb)=0 v(xdut.xls_slen1.x)={vdd} v(xdut.xls_slen1.xb)=0 v(xdut.xls_slen2.x)={vdd} v(xdut.xls_slen2.xb)=0 v(xdut.xls_slen3.x)={vdd} v(xdut.xls_slen3.xb)=0
+.ic v(xdut.xls_slen4.x)={vdd} v(xdut.xls_slen4.xb)=0 v(xdut.xls_slen5.x)={vdd} v(xdut.xls_slen5.xb)=0 v(xdut.xls_slen6.x)={vdd} v(xdut.xls_slen6.xb)=0 v(xdut.xls_slen7.x)={vdd} v(xdut.xls_slen7.xb)=0
+.ic v(xdut.xls_slrel0.x)={vdd} v(xdut.xls_slrel0.xb)=0 v(xdut.xls_slrel1.x)={vdd} v(xdut.xls_slrel1.xb)=0 v(xdut.xls_slrel2.x)={vdd} v(xdut.xls_slrel2.xb)=0 v(xdut.xls_slrel3.x)={vdd} v(xdut.xls_slrel3.xb)=0
+.ic v(xdut.xls_slrel4.x)={vdd} v(xdut.xls_slrel4.xb)=0 v(xdut.xls_slrel5.x)={vdd} v(xdut.xls_slrel5.xb)=0 v(xdut.xls_slrel6.x)={vdd} v(xdut.xls_slrel6.xb)=0 v(xdut.xls_slrel7.x)={vdd} v(xdut.xls_slrel7.xb)=0
+.ic v(xdut.xls_pgmen.x)={vdd} v(xdut.xls_pgmen.xb)=0 v(xdut.xls_bl_pcg.x)={vdd} v(xdut.xls_bl_pcg.xb)=0 v(xdut.xls_bl_loadb.x)={vdd} v(xdut.xls_bl_loadb.xb)=0 v(xdut.xls_saen.x)={vdd} v(xdut.xls_saen.xb)=0
+.ic v(xdut.xls_vsel.x)={vdd} v(xdut.xls_vsel.xb)=0 v(xdut.xls_cmpen.x)={vdd} v(xdut.xls_cmpen.xb)=0 v(xdut.xls_pd0.x)={vdd} v(xdut.xls_pd0.xb)=0 v(xdut.xls_pd1.x)={vdd} v(xdut.xls_pd1.xb)=0
+.ic v(xdut.xls_pd2.x)={vdd} v(xdut.xls_pd2.xb)=0 v(xdut.xls_pd3.x)={vdd} v(xdut.xls_pd3.xb)=0 v(xdut.xls_pd4.x)={vdd} v(xdut.xls_pd4.xb)=0 v(xdut.xls_pd5.x)={vdd} v(xdut.xls_pd5.xb)=0
+.ic v(xdut.xls_pd6.x)={vdd} v(xdut.xls_pd6.xb)=0 v(xdut.xls_pd7.x)={vdd} v(xdut.xls_pd7.xb)=0
 
 * VDD at the corner and VDDC off throughout, with RSTn low and the clock stopped
 vvdd vdd 0 {vdd}

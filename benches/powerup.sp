@@ -12,9 +12,6 @@ SQUEF power-up bench
 .include ../ip/squef_core.sp
 .include ../ip/squef_array.sp
 .include ../ip/squef_top.sp
-.include ../ip/squef_lsread.sp
-.include ../ip/squef_lsprog.sp
-.include ../ip/squef_lscmp.sp
 
 * Sequencer outputs in reset
 * RSTn is low and the clock stopped for the whole run, so no logic acts and every sequencer output
@@ -80,16 +77,16 @@ xpfb pfb_core pfb vddc 0 sg13g2_buf_1
 * Shifter latches. Each starts leaning to its unsafe side (X above XB), so that a latch that PGMOK
 * did not force would power up set: WWL, SL, header and RWL on, loads and VREF string on, precharge,
 * SAEN and CMPEN up.
-.ic v(xdut.xlsread.xls_rwlen0.x)=0.1 v(xdut.xlsread.xls_rwlen0.xb)=0 v(xdut.xlsread.xls_rwlen1.x)=0.1 v(xdut.xlsread.xls_rwlen1.xb)=0 v(xdut.xlsread.xls_rwlen2.x)=0.1 v(xdut.xlsread.xls_rwlen2.xb)=0 v(xdut.xlsread.xls_rwlen3.x)=0.1 v(xdut.xlsread.xls_rwlen3.xb)=0
-.ic v(xdut.xlsprog.xls_wwlen0.x)=0.1 v(xdut.xlsprog.xls_wwlen0.xb)=0 v(xdut.xlsprog.xls_wwlen1.x)=0.1 v(xdut.xlsprog.xls_wwlen1.xb)=0 v(xdut.xlsprog.xls_wwlen2.x)=0.1 v(xdut.xlsprog.xls_wwlen2.xb)=0 v(xdut.xlsprog.xls_wwlen3.x)=0.1 v(xdut.xlsprog.xls_wwlen3.xb)=0
-.ic v(xdut.xlsprog.xls_slen0.x)=0.1 v(xdut.xlsprog.xls_slen0.xb)=0 v(xdut.xlsprog.xls_slen1.x)=0.1 v(xdut.xlsprog.xls_slen1.xb)=0 v(xdut.xlsprog.xls_slen2.x)=0.1 v(xdut.xlsprog.xls_slen2.xb)=0 v(xdut.xlsprog.xls_slen3.x)=0.1 v(xdut.xlsprog.xls_slen3.xb)=0
-.ic v(xdut.xlsprog.xls_slen4.x)=0.1 v(xdut.xlsprog.xls_slen4.xb)=0 v(xdut.xlsprog.xls_slen5.x)=0.1 v(xdut.xlsprog.xls_slen5.xb)=0 v(xdut.xlsprog.xls_slen6.x)=0.1 v(xdut.xlsprog.xls_slen6.xb)=0 v(xdut.xlsprog.xls_slen7.x)=0.1 v(xdut.xlsprog.xls_slen7.xb)=0
-.ic v(xdut.xlsprog.xls_slrel0.x)=0.1 v(xdut.xlsprog.xls_slrel0.xb)=0 v(xdut.xlsprog.xls_slrel1.x)=0.1 v(xdut.xlsprog.xls_slrel1.xb)=0 v(xdut.xlsprog.xls_slrel2.x)=0.1 v(xdut.xlsprog.xls_slrel2.xb)=0 v(xdut.xlsprog.xls_slrel3.x)=0.1 v(xdut.xlsprog.xls_slrel3.xb)=0
-.ic v(xdut.xlsprog.xls_slrel4.x)=0.1 v(xdut.xlsprog.xls_slrel4.xb)=0 v(xdut.xlsprog.xls_slrel5.x)=0.1 v(xdut.xlsprog.xls_slrel5.xb)=0 v(xdut.xlsprog.xls_slrel6.x)=0.1 v(xdut.xlsprog.xls_slrel6.xb)=0 v(xdut.xlsprog.xls_slrel7.x)=0.1 v(xdut.xlsprog.xls_slrel7.xb)=0
-.ic v(xdut.xlsprog.xls_pgmen.x)=0.1 v(xdut.xlsprog.xls_pgmen.xb)=0 v(xdut.xlsread.xls_bl_pcg.x)=0.1 v(xdut.xlsread.xls_bl_pcg.xb)=0 v(xdut.xlsread.xls_bl_loadb.x)=0.1 v(xdut.xlsread.xls_bl_loadb.xb)=0 v(xdut.xlsread.xls_saen.x)=0.1 v(xdut.xlsread.xls_saen.xb)=0
-.ic v(xdut.xlscmp.xls_vsel.x)=0.1 v(xdut.xlscmp.xls_vsel.xb)=0 v(xdut.xlscmp.xls_cmpen.x)=0.1 v(xdut.xlscmp.xls_cmpen.xb)=0 v(xdut.xlscmp.xls_pd0.x)=0.1 v(xdut.xlscmp.xls_pd0.xb)=0 v(xdut.xlscmp.xls_pd1.x)=0.1 v(xdut.xlscmp.xls_pd1.xb)=0
-.ic v(xdut.xlscmp.xls_pd2.x)=0.1 v(xdut.xlscmp.xls_pd2.xb)=0 v(xdut.xlscmp.xls_pd3.x)=0.1 v(xdut.xlscmp.xls_pd3.xb)=0 v(xdut.xlscmp.xls_pd4.x)=0.1 v(xdut.xlscmp.xls_pd4.xb)=0 v(xdut.xlscmp.xls_pd5.x)=0.1 v(xdut.xlscmp.xls_pd5.xb)=0
-.ic v(xdut.xlscmp.xls_pd6.x)=0.1 v(xdut.xlscmp.xls_pd6.xb)=0 v(xdut.xlscmp.xls_pd7.x)=0.1 v(xdut.xlscmp.xls_pd7.xb)=0
+.ic v(xdut.xls_rwlen0.x)=0.1 v(xdut.xls_rwlen0.xb)=0 v(xdut.xls_rwlen1.x)=0.1 v(xdut.xls_rwlen1.xb)=0 v(xdut.xls_rwlen2.x)=0.1 v(xdut.xls_rwlen2.xb)=0 v(xdut.xls_rwlen3.x)=0.1 v(xdut.xls_rwlen3.xb)=0
+.ic v(xdut.xls_wwlen0.x)=0.1 v(xdut.xls_wwlen0.xb)=0 v(xdut.xls_wwlen1.x)=0.1 v(xdut.xls_wwlen1.xb)=0 v(xdut.xls_wwlen2.x)=0.1 v(xdut.xls_wwlen2.xb)=0 v(xdut.xls_wwlen3.x)=0.1 v(xdut.xls_wwlen3.xb)=0
+.ic v(xdut.xls_slen0.x)=0.1 v(xdut.xls_slen0.xb)=0 v(xdut.xls_slen1.x)=0.1 v(xdut.xls_slen1.xb)=0 v(xdut.xls_slen2.x)=0.1 v(xdut.xls_slen2.xb)=0 v(xdut.xls_slen3.x)=0.1 v(xdut.xls_slen3.xb)=0
+.ic v(xdut.xls_slen4.x)=0.1 v(xdut.xls_slen4.xb)=0 v(xdut.xls_slen5.x)=0.1 v(xdut.xls_slen5.xb)=0 v(xdut.xls_slen6.x)=0.1 v(xdut.xls_slen6.xb)=0 v(xdut.xls_slen7.x)=0.1 v(xdut.xls_slen7.xb)=0
+.ic v(xdut.xls_slrel0.x)=0.1 v(xdut.xls_slrel0.xb)=0 v(xdut.xls_slrel1.x)=0.1 v(xdut.xls_slrel1.xb)=0 v(xdut.xls_slrel2.x)=0.1 v(xdut.xls_slrel2.xb)=0 v(xdut.xls_slrel3.x)=0.1 v(xdut.xls_slrel3.xb)=0
+.ic v(xdut.xls_slrel4.x)=0.1 v(xdut.xls_slrel4.xb)=0 v(xdut.xls_slrel5.x)=0.1 v(xdut.xls_slrel5.xb)=0 v(xdut.xls_slrel6.x)=0.1 v(xdut.xls_slrel6.xb)=0 v(xdut.xls_slrel7.x)=0.1 v(xdut.xls_slrel7.xb)=0
+.ic v(xdut.xls_pgmen.x)=0.1 v(xdut.xls_pgmen.xb)=0 v(xdut.xls_bl_pcg.x)=0.1 v(xdut.xls_bl_pcg.xb)=0 v(xdut.xls_bl_loadb.x)=0.1 v(xdut.xls_bl_loadb.xb)=0 v(xdut.xls_saen.x)=0.1 v(xdut.xls_saen.xb)=0
+.ic v(xdut.xls_vsel.x)=0.1 v(xdut.xls_vsel.xb)=0 v(xdut.xls_cmpen.x)=0.1 v(xdut.xls_cmpen.xb)=0 v(xdut.xls_pd0.x)=0.1 v(xdut.xls_pd0.xb)=0 v(xdut.xls_pd1.x)=0.1 v(xdut.xls_pd1.xb)=0
+.ic v(xdut.xls_pd2.x)=0.1 v(xdut.xls_pd2.xb)=0 v(xdut.xls_pd3.x)=0.1 v(xdut.xls_pd3.xb)=0 v(xdut.xls_pd4.x)=0.1 v(xdut.xls_pd4.xb)=0 v(xdut.xls_pd5.x)=0.1 v(xdut.xls_pd5.xb)=0
+.ic v(xdut.xls_pd6.x)=0.1 v(xdut.xls_pd6.xb)=0 v(xdut.xls_pd7.x)=0.1 v(xdut.xls_pd7.xb)=0
 
 * Supplies. VDD comes up first and VDDC follows at 1 V/ms. Both then go down, and VDDC comes up
 * first with VDD after it.

@@ -9,6 +9,8 @@ SQUEF read bench
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
+.include include/top_banked.inc
+.include include/bank_lsread.inc
 .include include/held_lsprog.inc
 .include include/held_lscmp.inc
 .include include/dq_low.inc

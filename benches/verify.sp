@@ -10,8 +10,10 @@ SQUEF program-verify bench
 .include include/no_blow.inc
 
 .include include/macro_rig.inc
+.include include/top_banked.inc
+.include include/bank_lsread.inc
+.include include/bank_lscmp.inc
 .include include/held_lsprog.inc
-.include ../ip/squef_lscmp.sp
 .include include/dq_seen.inc
 .include include/inputs.inc
 

@@ -141,8 +141,8 @@ def netlist_tree(deck):
 
 def simulated(config, row):
     """What a row's bench simulates, from its deck and the configuration's layout keys: the drawn
-    blocks that it reaches as extractions, or the schematic, and any product subcircuit that a bench
-    file holds in its idle state instead."""
+    blocks that it reaches as extractions, or the schematic, and any part of the macro that a bench
+    file named held_* holds in its idle state instead."""
     root, benches, rows, drawn = config
     if row not in rows:
         raise DatasheetError(f"the configuration has no row {row}")
@@ -162,8 +162,7 @@ def simulated(config, row):
                 pending += defined.get(name, [])
         used = reached & drawn
         held = sorted(name for name in reached - drawn
-                      if name in origin and (root / "ip" / f"{name}.sp").is_file()
-                      and (root / "benches") in origin[name].parents)
+                      if name in origin and origin[name].name.startswith("held_"))
     else:
         used = {name.lower() for name in bench.get("cell", [])} & drawn
     if used == drawn:

@@ -15,7 +15,7 @@ NODES = [
     ("v(xdut.xpor.s)", "S"),
     ("v(xdut.xpor.a)", "A"),
     ("v(xdut.pgmok)", "PGMOK"),
-    ("v(xdut.xlsread.xls_rwlen0.en)", "EN of the RWLEN0 shifter"),
+    ("v(xdut.xls_rwlen0.en)", "EN of the RWLEN0 shifter"),
     ("v(rwlen0)", "RWLEN0 at its buffer"),
 ]
 

@@ -3,8 +3,6 @@
 .include ../../ip/squef_col.sp
 .include ../../ip/squef_core.sp
 .include ../../ip/squef_array.sp
-.include ../../ip/squef_top.sp
-.include ../../ip/squef_lsread.sp
 
 .param tclk=20n
 

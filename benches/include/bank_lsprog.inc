@@ -1,4 +1,4 @@
-* SQUEF program shifters
+* SQUEF program shifter bank of the banked macro
 
 .subckt squef_lsprog WWLEN0 WWLEN1 WWLEN2 WWLEN3 SLEN0 SLEN1 SLEN2 SLEN3 SLEN4 SLEN5 SLEN6 SLEN7
 + SLREL0 SLREL1 SLREL2 SLREL3 SLREL4 SLREL5 SLREL6 SLREL7 PGMEN PGMOK PGMOKB WWLEN0_H WWLENB0_H

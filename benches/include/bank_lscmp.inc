@@ -1,4 +1,4 @@
-* SQUEF compare shifters
+* SQUEF compare shifter bank of the banked macro
 
 .subckt squef_lscmp VSEL CMPEN PD0 PD1 PD2 PD3 PD4 PD5 PD6 PD7 PGMOK PGMOKB VSEL_H VSELB_H CMPEN_H
 + PD0_H PDB0_H PD1_H PDB1_H PD2_H PDB2_H PD3_H PDB3_H PD4_H PDB4_H PD5_H PDB5_H PD6_H PDB6_H PD7_H

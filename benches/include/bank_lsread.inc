@@ -1,4 +1,4 @@
-* SQUEF read shifters
+* SQUEF read shifter bank of the banked macro
 
 .subckt squef_lsread RWLEN0 RWLEN1 RWLEN2 RWLEN3 BL_PCG BL_LOADB SAEN PGMOK PGMOKB RWLEN0_H
 + RWLENB0_H RWLEN1_H RWLENB1_H RWLEN2_H RWLENB2_H RWLEN3_H RWLENB3_H PCG LOADB SAEN_H VDD VDDC VSS

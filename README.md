@@ -271,7 +271,7 @@ machine's speed alone moves CI's time by that much. The miss is listed in `signo
 
 | path | contents |
 |---|---|
-| `ip/` | one SPICE subcircuit a file: the leaf blocks and the parents `squef_col`, `squef_core`, `squef_array`, the shifter banks `squef_lsread`, `squef_lsprog` and `squef_lscmp`, and `squef_top` |
+| `ip/` | one SPICE subcircuit a file: the leaf blocks and the parents `squef_col`, `squef_core`, `squef_array`, `squef_top` |
 | `rtl/` | the sequencer `squef_seq` and its co-simulation wrapper |
 | `model/` | `squef_read`, the real-number model of the read path in SystemVerilog |
 | `flow/` | the sequencer through the kit's stock OpenROAD flow: `run.sh`, its configuration and SDC |
@@ -310,14 +310,18 @@ PD, the sequencer's DQ inputs are held low instead, because DOUT edges crossing 
 input bridge while the flip-flops regenerate stopped some mismatch samples (see the mismatch
 failure note).
 
-The 38 shifters sit in three banks by the operations that move them: `squef_lsread` (RWLEN, BL_PCG,
-BL_LOADB, SAEN), `squef_lsprog` (WWLEN, SLEN, SLREL, PGMEN) and `squef_lscmp` (VSEL, CMPEN, PD). A
-normal read never moves the program and compare banks, and a verify never moves the program bank,
-so the `read` bench includes `benches/include/held_lsprog.inc` and `held_lscmp.inc`, and the
-`verify` bench the first of them, in place of those banks. Each holds the bank's outputs at their
-idle rails through the on-resistance of the shifter's output device (1.5 kOhm to VSS, 2.5 kOhm to
-VDD). Every block that moves in a read stays as its extraction. Every other whole-macro bench
-(macro, program, current, standby, core-off, power-up) keeps all three banks.
+The `read` and `verify` benches simulate the macro as `benches/include/top_banked.inc` draws it: the
+circuit of `ip/squef_top.sp` with the 38 shifters and their core-side inverters grouped into three
+banks by the operations that move them, `squef_lsread` (RWLEN, BL_PCG, BL_LOADB, SAEN),
+`squef_lsprog` (WWLEN, SLEN, SLREL, PGMEN) and `squef_lscmp` (VSEL, CMPEN, PD). A normal read never
+moves the program and compare banks, and a verify never moves the program bank, so the `read` bench
+takes `held_lsprog.inc` and `held_lscmp.inc`, and the `verify` bench the first of them, in place of
+those banks. Each holds the bank's outputs at their idle rails through the on-resistance of the
+shifter's output device (1.5 kOhm to VSS, 2.5 kOhm to VDD). Every block that moves in a read stays
+as its extraction, and `tests/test_banked_top.py` checks that the banked macro flattens to exactly
+the product's instances. Every other whole-macro bench (macro, program, blow, brown-out, current,
+standby, core-off, power-up) simulates `ip/squef_top.sp` itself, because the banked netlist's other
+order of the same devices moved the power-up runs' solver stops (see the power-up failure note).
 
 | bench | what it checks | figures |
 |---|---|---|

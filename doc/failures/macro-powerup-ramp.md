@@ -200,3 +200,25 @@ extraction in every run) all six runs of `signoff sim signoff/squef.toml powerup
 | ss | 0.316 uA | 0.278 uA |
 | ff | 0.419 uA | 0.130 uA |
 | sf | 0.230 uA | 0.241 uA |
+
+## Netlist order
+
+The shifters were then grouped into three banks inside `squef_top` (read, program and compare), the
+same devices and nets in another order, and the SL pull-up and header were widened. With both, the
+run at ss, 3.6 V, -40 C stopped again as the detector's Schmitt trigger threw (1.028 ms, on
+rwlen0). The same circuits in the former flat order finished there, and in all six runs.
+
+| attempt | change | result |
+|---|---|---|
+| 23 | the banked `squef_top`, the new detector, the wider SL pull-up and header | ss at -40 C stops at 1.028 ms (rwlen0); standby and core-off repeat the flat netlist's figures to the last digit |
+| 24 | as 23 with a chgtol of 5e-17 | ss at -40 C finishes; sf at -40 C stops at 0.9987 ms (rwlen0) |
+| 25 | as 23 with a chgtol of 2e-16 | ss at -40 C finishes; sf at -40 C stops at 0.9984 ms (slen1) |
+| 26 | as 23 with a reltol of 5e-5 | ss at -40 C finishes; ff at -40 C stops at 0.876 ms (rwlen3) |
+| 27 | the flat `squef_top` of before with the same new circuits | all six finish, at most 0.613 uA (ff, -40 C) |
+
+Each stop lies at the release of that corner, so the throw stays the stiff event, and the order of
+the equations alone decides where the solver gives up. `ip/squef_top.sp` keeps its flat order, and
+the banks live on the bench side (`benches/include/top_banked.inc`), for the read and verify
+benches only. Runs 23 to 26 are `signoff sim signoff/squef.toml powerup --corner ff,ss,sf --at
+vdd=3.6 --at temp=-40,125` in clones of the tree with the listed change, and run 27 the same in a
+tree with the detector and the wider pull-up and header merged onto the flat top.
