@@ -370,12 +370,15 @@ runs every one of them. Figures given as "in the runs made while designing" come
        configuration is added. The README's former 249 CPU-minutes added up the wall times of
        parallel runs.
      - risks landing from a two-core host
-     - Each bench's CPU seconds per run are measured and listed in the README. The shifters are
-       grouped in read, program and compare banks, and the read and verify benches hold the banks
-       that those operations never move at their idle rails (31 and 21 of the 38 shifters), which
-       takes a third off each read and verify with the same verdicts and access times.
-     - CI's CPU and wall time in the README; ``ci_time`` in ``signoff/pending`` while the budget is
-       missed, with the attempts in the solver-settings failure note.
+     - Each bench's CPU seconds per run are measured and listed in the README. The read and verify
+       benches simulate a copy of the macro with its shifters in banks and hold the banks that
+       those operations never move at their idle rails (31 and 21 of the 38 shifters). One read
+       went from 44.7 to 30.6 CPU-s, and the 70 read and verify decks of a sweep from 4,638 to
+       3,544 CPU-s, with every verdict the same and access within 0.2 ns. A looser reltol stopped
+       4 of 40 reads and was not kept (solver-settings failure note).
+     - CI's CPU and wall time in the README: the clean-clone run of 57e7d90 on two cores took 108.9
+       minutes and 213.4 CPU-minutes, so both budgets are missed; ``ci_time`` in
+       ``signoff/pending``, with the attempts in the solver-settings failure note.
    * - 44
      - The datasheet told the user to keep the time at 3.6 V to the programming, while reads and
        standby are specified up to 3.6 V, and it gave the 3.3 V gate rating without its source or
@@ -449,5 +452,5 @@ runs every one of them. Figures given as "in the runs made while designing" come
      - the parents are not plain netlists of their children
      - A header leaf and the release gate inside the SL driver, each drawn with its own
        configuration, and the inverters inside the shifter leaf or the sequencer's flow (later
-       work). The 38 kit inverters now sit in the three shifter banks, still undrawn.
+       work).
      - None yet: ``loose_devices`` in ``signoff/pending``.

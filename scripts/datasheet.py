@@ -245,8 +245,9 @@ def tables(values, source, config):
         "access": access_table(values, words),
         "supply": rows_table(values, ["read_current", "standby", "core_off"], words),
         "program": rows_table(values, ["program_selected", "program_unselected", "program_unselected_fast",
-                                       "program_abort"], words),
-        "mismatch": samples_table(values, ["mismatch", "mismatch_verify", "por_mismatch"], words),
+                                       "program_abort", "program_blow", "program_brownout"], words),
+        "mismatch": samples_table(values, ["mismatch", "mismatch_verify", "por_mismatch", "por_mismatch_low",
+                                           "por_mismatch_high"], words),
     }
     model = [row for row in ("model", "model_read", "model_verify") if of_row(values, row)]
     made["model"] = rows_table(values, model, words) if model else ["The model's rows have no values in this run."]

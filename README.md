@@ -30,10 +30,10 @@ every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, prog
 
 ## Results
 
-Every figure below comes from the local `.ci/run` of commit 3a8cb39 on a clean clone (2026-12-25,
-empty HOME), which took 31.7 minutes on 8 cores and exited 0. The run of 309ad6c gave the same
-figures. Every drawn block's configuration
-and `squef.toml` ended SIGNOFF PASS, with all 26 rows of `squef.toml` met and its three planted
+Every figure below comes from the local `.ci/run` of commit 57e7d90 on a clean clone (2026-12-25,
+empty HOME), restricted to two cores with `taskset -c 0,1`, which took 108.9 minutes and exited 0.
+Every drawn block's configuration and `squef.toml` ended SIGNOFF PASS, with all 31 rows of
+`squef.toml` met (the stretch row access_50ns is missed and gates nothing) and its three planted
 faults caught.
 The whole-macro benches simulate every analog block as transistors, with every drawn block's
 extraction (capacitance only), the wiring between blocks as estimates and the sequencer
@@ -43,37 +43,34 @@ the run that covers each are in `doc/design_review.rst`.
 | row | figure | limit | worst | where | status |
 |---|---|---|---|---|---|
 | function_tt, function | `macro.errors`, program 0x21, verify, read | 0 bits | 0 | every corner | met, extractions |
-| read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
-| verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions |
-| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.51 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions |
+| read | `read.errors`, 5 kOhm reads 1, 100 Ohm reads 0 | 0 bits | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions, idle shifters held |
+| verify | `verify.errors`, 9 kOhm passes, 3 kOhm fails | 0 verdicts | 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extractions, program shifters held |
+| access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.51 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions, idle shifters held |
 | column (`squef_core.toml`, `squef_col.toml`) | `column.errors`, a drawn column alone | 0 bits | 0 and 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
-| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 22.45 mA (29.77 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance (own runs, see below) |
-| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 44.60 uA | ss, 3.6 V, -40 C | met, extractions (own runs) |
-| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 56.73 uA | ff, 3.6 V, -40 C | met, extractions (own runs; 50 uA aim missed by 6.7 uA) |
-| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 43.83 uA | ss, 3.6 V, -40 C | met, extractions (own runs) |
-| program_blow (own row) | `blow.iunsel_ua`, r3c6 blowing to 3 kOhm | at most 100 uA, 50 uA aimed | 80.07 uA (57.81 at the blow itself, ss, 125 C) | ff, 3.6 V, -40 C, as SL falls at the end of the pulse | met, extractions (own runs; 50 uA aim missed) |
-| program_brownout (own row) | `brownout.iunsel_ua`, VDDC to 0.4 V mid-pulse | at most 100 uA | 43.83 uA (19.63 at 125 C) | ss, 3.6 V, -40 C | met, extractions (own runs) |
-| program_brownout_sl (own row) | `brownout.sl_down`, SL down through its own driver | 1 | 1 | ss, 3.6 V, -40 and 125 C | met, extractions (own runs) |
-| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extractions |
-| mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 | tt, 2.7 V, -40 and 125 C | met, schematic |
+| program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 22.45 mA (29.77 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance |
+| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 44.60 uA | ss, 3.6 V, -40 C | met, extractions |
+| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 56.73 uA | ff, 3.6 V, -40 C | met, extractions (50 uA aim missed by 6.7 uA) |
+| program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 43.83 uA | ss, 3.6 V, -40 C | met, extractions |
+| program_blow (own row) | `blow.iunsel_ua`, r3c6 blowing to 3 kOhm | at most 100 uA, 50 uA aimed | 80.07 uA (57.81 at the blow itself, ss, 125 C) | ff, 3.6 V, -40 C, as SL falls at the end of the pulse | met, extractions (50 uA aim missed by 30.1 uA) |
+| program_brownout (own row) | `brownout.iunsel_ua`, VDDC to 0.4 V mid-pulse | at most 100 uA | 43.83 uA (19.31 at 125 C) | ss, 3.6 V, -40 C | met, extractions |
+| program_brownout_sl (own row) | `brownout.sl_down`, SL down through its own driver | 1 | 1 | ss, 3.6 V, -40 and 125 C | met, extractions |
+| mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extractions, idle shifters held |
+| mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, schematic flip-flops with the extracted SL driver |
 | sense_margin (own row) | `sense_margin.share` | at least 0.5 | 0.815 (up to 0.842) | ff, 2.7 V, -40 C | met, extracted column |
-| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 65.7 mV | tt, 2.7 V, -40 C | met, drawn detector (`signoff sim` of e315d57) |
-| por_mismatch_low (own row) | `por_mc.por_above_v`, 50 samples | at least 50 mV | 61.5 mV | fs, 2.7 V, -40 C | met, drawn detector (`signoff sim` of e315d57) |
-| por_mismatch_high (own row) | `por_mc.por_below_v`, 50 samples | at least 50 mV | 70.3 mV | ss, 3.6 V, -40 C | met, drawn detector (`signoff sim` of e315d57) |
+| por_mismatch (own row) | `por_mc.por_margin_v`, 50 samples | at least 0 V | 65.7 mV | tt, 2.7 V, -40 C | met, extracted detector and shifters |
+| por_mismatch_low (own row) | `por_mc.por_above_v`, 50 samples | at least 50 mV | 61.5 mV | fs, 2.7 V, -40 C | met, extracted detector and shifters |
+| por_mismatch_high (own row) | `por_mc.por_below_v`, 50 samples | at least 50 mV | 70.3 mV | ss, 3.6 V, -40 C | met, extracted detector and shifters |
 | read_current | `current.iavg_ma` | at most 2.5 mA | 0.944 mA | tt, 3.3 V, 27 C | met, extractions |
-| standby | `standby.istby_ua` | at most 2 uA | 0.553 uA | ff, 3.6 V, 125 C | met, extractions (own run) |
-| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.340 uA | ff, 3.6 V, 125 C | met, extractions (own run) |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.444 uA | ff, 3.6 V, -40 C | met, extractions |
-| powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, schematic |
+| standby | `standby.istby_ua` | at most 2 uA | 0.934 uA | ff, 3.6 V, 125 C | met, extractions |
+| core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.340 uA | ff, 3.6 V, 125 C | met, extractions |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.613 uA; all six runs finish | ff, 3.6 V, -40 C | met, extractions |
+| powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, extracted detector, shifters and row driver |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extractions |
 | access_50ns (stretch) | `read.access_ns` | at most 50 ns | 53.51 ns; 6 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
 | model | `model.rth_err_pct`, the model's read threshold against the transistors' | at most 15% | 0.988% | fs | met, model against the schematic's transistors |
 | model_read, model_verify (own rows) | `model.rth_read_kohm`, `model.rth_verify_kohm` | 1.3 to 2.0 and 4.8 to 6.7 kOhm | 1.336 and 5.005 kOhm | sf | met, schematic |
 | logic_bench, logic_reset | `logic.failures`, `logic.reset_unknown` | 0 | 0 | Icarus | met |
 | flow_routed, flow_setup, flow_hold | `flow.route_violations`, `flow.setup_slack_ns`, `flow.hold_slack_ns` | 0, at least 0 ns | 0, 3.757 ns, 0.124 ns | slow and fast Liberty, 5% derate | met |
-
-The rows marked own runs come from `signoff sim` runs of those rows alone, at their listed points,
-after the SL pull-up and the program header were widened, not from a CI run.
 
 The drawn blocks' own rows, each on its extraction at the five corners:
 
@@ -85,7 +82,7 @@ The drawn blocks' own rows, each on its extraction at the five corners:
 | `squef_rowdrv.toml` | `wwl_rise`, `wwl_fall` | at least 10 ns | 15.3 and 13.2 ns | ff, 3.6 V, -40 C |
 | `squef_ls.toml` | `ls_delay`, `ls_forced` | at most 5 ns, 1 | 4.34 ns, 1 | ss, 2.7 V, 125 C |
 | `squef_cmp.toml` | `cmp_own` | 0 verdicts | 0 | every corner |
-| `squef_por.toml` | `por_release` | at least 50 mV | 88.0 mV (e315d57) | fs, 2.7 V, -40 C |
+| `squef_por.toml` | `por_release` | at least 50 mV | 88.0 mV | fs, 2.7 V, -40 C |
 
 signoff's table calls the whole-macro rows "met on the schematic", because its kind models does not
 tell extractions apart. In those runs every drawn block is its extraction, with the cells,
@@ -137,14 +134,16 @@ netlist as it is. The column picture is generated by `layout/plot_core.py` (`mak
 |---|---|---|---|---|---|
 | `squef_core`, column 0 with VREF | `squef_core.py` | 1 | 169.0 by 107.5 um | 18174 um2 | `column` (`squef_core.toml`) |
 | `squef_col`, columns 1 to 7 | `squef_col.py` | 7 | 152.5 by 107.5 um | 16402 um2 | `column` (`squef_col.toml`) |
-| `squef_sldrv` | `squef_sldrv.py` | 8 | 107.7 by 37.0 um | 3985 um2 | `read_path`, `program_current` |
+| `squef_sldrv` | `squef_sldrv.py` | 8 | 138.9 by 37.0 um | 5140 um2 | `read_path`, `program_current` |
 | `squef_rowdrv` | `squef_rowdrv.py` | 4 | 23.8 by 12.8 um | 306 um2 | `rwl_up`, `rwl_down`, `wwl_rise`, `wwl_fall` |
 | `squef_ls` | `squef_ls.py` | 38 | 33.7 by 11.6 um | 393 um2 | `ls_delay`, `ls_forced` |
 | `squef_cmp` | `squef_cmp.py` | 1 | 204.0 by 16.9 um | 3457 um2 | `cmp_own` |
 | `squef_por` | `squef_por.py` | 1 | 91.3 by 24.2 um | 2210 um2 | `por_release` |
 
-The blocks take 215,247 um2 in all (0.215 mm2) with the sequencer's 167.3 um square die from the flow
-of the local CI run of 5266801 (28,000 um2), as `layout/floorplan.py` prints them.
+The blocks take 223,913 um2 in all (0.224 mm2) with the sequencer's 167.3 um square die from the
+flow of the local CI run of 5266801 (28,000 um2): the areas above as the local CI run of 57e7d90
+printed them, added up by hand. `layout/floorplan.py` was not rerun since the SL driver and the
+detector were redrawn, so the floorplan and its figures below are those of 5266801.
 
 ![floorplan](doc/squef_floorplan.png)
 
@@ -179,17 +178,17 @@ technology LEF, which states no temperature, so the 125 C rating is not confirme
 the pull-up's VPGM strips are Metal2 and its SL strips Metal4, leaving to buses on opposite sides,
 with a VDD strip over the gates, so that SL and VPGM couple by 34 fF instead of 343 fF (see the
 VPGM-coupling failure note). `scripts/program_loop.py` computes the loop's drawn resistance from the
-GDS with the kit's sheet and cut resistances:
+GDS with the kit's sheet and cut resistances, here with the 1000 um pull-up:
 
 | part of the loop, row 3 | typical | high values | high values, 125 C |
 |---|---|---|---|
-| drawn, SL driver to the column's VSS tap | 2.80 Ohm | 4.60 Ohm | 6.19 Ohm |
+| drawn, SL driver to the column's VSS tap | 2.86 Ohm | 4.62 Ohm | 6.22 Ohm |
 | SL strap along the column (array estimate) | 3.0 Ohm | | |
 | array ground to the VSS tap past column 7 (array estimate) | 3.0 Ohm | | |
 | VPGM rail from the header to column 7 (array estimate) | 1.1 Ohm | | |
 
 The array schematic carries the drawn part at typical values as resistors beside the
-capacitance-only extractions (2.65 Ohm on each SL and 0.89 Ohm in each column's return) with the
+capacitance-only extractions (2.72 Ohm on each SL and 0.89 Ohm in each column's return) with the
 estimates of the wiring between blocks.
 
 ## Use
@@ -235,37 +234,53 @@ lets SL down, and commands in that time are ignored.
 
 ## Bench times
 
-Each figure is the mean wall time of one run in the local `.ci/run` of commit 3a8cb39 on a clean
-clone (2026-12-25, empty HOME), taken from the run folders' file times. `make test` runs
-`squef.toml` on every core and the drawn blocks' configurations one after another beside it on two.
-The `squef.toml` spec check took 1,702 s and its three faults 171 s, and the whole `.ci/run` 31.7
-minutes, against an aim of 30 (25 on this machine). The simulations alone took about 14,900 s of
-CPU (about 249 CPU-minutes, against an aim of 200). The run of 5266801 took 48.5 minutes and about
-382 CPU-minutes. Since then the operating points start with gmin stepping, the read, verify and
-macro benches run at a truncation tolerance of 7 instead of 3, and the column benches cap the step
-at 1 ns instead of 0.2 ns (see the solver-settings failure note). A second clean-clone run, of
-309ad6c, which changed only comments and the open items, took 38.5 minutes with the same verdicts
-and figures. Every bench ran about 20% slower in it (a read 55.9 s, a verify 106.7 s), so this
-machine's speed alone moves CI's time by that much. The miss is listed in `signoff/pending`.
+The sign-off is budgeted in CPU time, user plus system, because a host may have only two cores and
+CI is cut off at 120 minutes. The budget is 110 CPU-minutes for the 4-row configurations and 45 more
+for the 16-row macro's, and `taskset -c 0,1 bash .ci/run` must finish within 100 minutes.
 
-| bench | runs | seconds a run |
-|---|---|---|
-| `read` (the read row, the 2.5 V stretch and the 100 mismatch samples) | 140 | 44.1 |
-| `verify` | 30 | 92.3 |
-| `macro` | 5 | 179.3 |
-| `program` (with the fast-corner and abort rows) | 8 | 93.7 |
-| `blow` (CPU seconds, user plus system, of one run at ss, 3.6 V, 125 C) | 6 | 93.9 |
-| `brownout` (CPU seconds, user plus system, of one run at ss, 3.6 V, 125 C) | 2 | 149.3 |
-| `current` | 1 | 61.1 |
-| `standby` | 1 | 41.9 |
-| `coreoff` | 1 | 30.3 |
-| `powerup` | 6 | 186.2 |
-| `sffv` | 100 | 7.8 |
-| `por_mc` | 200 | 2.6 CPU-seconds (e315d57, `/usr/bin/time` on ngspice) |
-| `sense_margin` | 20 | 9.0 |
-| `column` (`squef_core.toml`, `squef_col.toml`) | 30 each | 24.7 and 25.1 |
-| `sldrv`, `rowdrv`, `ls_own`, `cmp_own` (own configurations) | 20, 20, 20, 5 | 4.2, 2.1, 2.5, 7.9 |
-| `por_own` (own configuration) | 20 | 2.4 CPU-seconds (e315d57, `/usr/bin/time` on ngspice) |
+The local `.ci/run` of 57e7d90 on a clean clone (2026-12-25, empty HOME), restricted to two cores
+with `taskset -c 0,1`, took 108.9 minutes of wall time and 213.4 CPU-minutes (`time` printed real
+108m57s, user 211m48s and sys 1m38s) and exited 0. The clean-clone run of a47ddf8 made for the
+design review took 190 CPU-minutes on 8 cores and 125.5 minutes on two. The former README's 249
+CPU-minutes added up the wall times of runs made in parallel. Both budgets are missed, and the miss
+is `ci_time` in `signoff/pending`. The attempts to cut the reads and verifies are in the
+solver-settings failure note.
+
+Each figure below is the CPU time, user plus system, of ngspice alone on one run of the bench at the
+stated point, copied from a `signoff sim` run folder of 57e7d90 and run again under `/usr/bin/time`.
+The command benches give the whole command's CPU. They were measured three at a time on six cores
+beside the two-core CI run. CPU time depends on what runs beside a bench: the same read took 22.9 s
+here and 30.6 s in an earlier measurement with every core busy. `signoff` adds its own work to each
+configuration: matching each drawn block's extraction with its schematic, DRC and LVS, and the
+planted faults' reruns.
+
+| bench | runs in CI | point measured | CPU seconds a run | CPU-minutes in CI |
+|---|---|---|---|---|
+| `read` (read row, 2.5 V stretch, 100 mismatch samples) | 140 | tt, 2.7 V, -40 C | 22.9 | 53.5 |
+| `verify` | 30 | tt, 2.7 V, -40 C | 49.8 | 24.9 |
+| `macro` (five corners and the tap-select fault) | 6 | tt, 3.3 V, 27 C | 118.4 | 11.8 |
+| `program` (with the fast-corner and abort rows) | 8 | ss, 3.6 V, 125 C | 85.0 | 11.3 |
+| `blow` | 6 | ss, 3.6 V, 125 C | 75.2 | 7.5 |
+| `brownout` | 2 | ss, 3.6 V, 125 C | 116.5 | 3.9 |
+| `current` | 1 | tt, 3.3 V, 27 C | 55.0 | 0.9 |
+| `standby` | 1 | ff, 3.6 V, 125 C | 38.7 | 0.6 |
+| `coreoff` | 1 | ff, 3.6 V, 125 C | 32.6 | 0.5 |
+| `powerup` | 6 | ff, 3.6 V, -40 C | 207.4 | 20.7 |
+| `por` | 1 | sf, 3.6 V, -40 C | 1.6 | 0.0 |
+| `sffv` | 100 | tt, 2.7 V, -40 C | 10.4 | 17.4 |
+| `por_mc` (three rows) | 200 | tt, 2.7 V, 125 C | 2.8 | 9.3 |
+| `sense_margin` | 20 | tt, 2.7 V, -40 C | 10.8 | 3.6 |
+| `model`, command (five corners and the verify-tap fault) | 10 | tt | 78.5 | 13.1 |
+| `logic`, command (with the logic fault) | 2 | no corners | 1.6 | 0.1 |
+| `flow`, command | 1 | no corners | 148.3 | 2.5 |
+| `column` (`squef_core.toml`) | 30 | tt, 2.7 V, -40 C | 18.0 | 9.0 |
+| `column` (`squef_col.toml`) | 30 | tt, 2.7 V, -40 C | 21.9 | 10.9 |
+| `sldrv` (`squef_sldrv.toml`) | 20 | tt, 2.7 V, -40 C | 5.0 | 1.7 |
+| `rowdrv` (`squef_rowdrv.toml`) | 20 | tt, 2.7 V, -40 C | 0.8 | 0.3 |
+| `ls_own` (`squef_ls.toml`) | 20 | tt, 2.7 V, -40 C | 1.8 | 0.6 |
+| `cmp_own` (`squef_cmp.toml`) | 5 | tt, 2.7 V, -40 C | 5.7 | 0.5 |
+| `por_own` (`squef_por.toml`) | 20 | tt, 2.7 V, -40 C | 1.4 | 0.5 |
+| sum of the benches | | | | 205 |
 
 ## Repository
 
