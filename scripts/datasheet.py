@@ -326,7 +326,14 @@ def program_plot(program_run, folder, plt):
     if len(selected) != 1:
         raise DatasheetError(f"{program_run}: no current of the selected fuse r3c7")
     time = [moment * 1e9 for moment in program["time"]]
+    # Draw the other fuses over the window that the program check judges, so that the read which
+    # loads PD before the pulse does not show as program current.
+    try:
+        rise, fall = squef_check.word_line_window(program)
+    except squef_check.BenchError as error:
+        raise DatasheetError(f"{program_run}: {error}") from None
     others = [max(abs(values[index]) for name, values in currents.items() if name != selected[0])
+              if rise * 1e9 <= time[index] <= fall * 1e9 + 50 else math.nan
               for index in range(len(time))]
     figure, first = plt.subplots(figsize=(6, 3.2), dpi=100)
     first.plot(time, [abs(value) * 1e3 for value in currents[selected[0]]], label="selected r3c7 (mA)")
@@ -334,7 +341,7 @@ def program_plot(program_run, folder, plt):
     first.set_ylabel("mA")
     second = first.twinx()
     second.plot(time, [value * 1e6 for value in others], color="tab:red", linewidth=0.8,
-                label="largest other fuse (uA)")
+                label="largest other fuse, WWL up (uA)")
     second.set_ylabel("uA")
     figure.legend(fontsize=7, loc="upper right")
     first.set_title("Program pulse at ss, 3.6 V", fontsize=8)
