@@ -376,9 +376,9 @@ runs every one of them. Figures given as "in the runs made while designing" come
        went from 44.7 to 30.6 CPU-s, and the 70 read and verify decks of a sweep from 4,638 to
        3,544 CPU-s, with every verdict the same and access within 0.2 ns. A looser reltol stopped
        4 of 40 reads and was not kept (solver-settings failure note).
-     - CI's CPU and wall time in the README: the clean-clone run of 57e7d90 on two cores took 108.9
-       minutes and 213.4 CPU-minutes, so both budgets are missed; ``ci_time`` in
-       ``signoff/pending``, with the attempts in the solver-settings failure note.
+     - CI's CPU and wall time in the README: the clean-clone run of 57e7d90 took 232.5 CPU-minutes
+       on 8 cores, and 108.9 minutes and 213.4 CPU-minutes on two, so both budgets are missed;
+       ``ci_time`` in ``signoff/pending``, with the attempts in the solver-settings failure note.
    * - 44
      - The datasheet told the user to keep the time at 3.6 V to the programming, while reads and
        standby are specified up to 3.6 V, and it gave the 3.3 V gate rating without its source or

@@ -34,7 +34,8 @@ Every figure below comes from the local `.ci/run` of commit 57e7d90 on a clean c
 empty HOME), restricted to two cores with `taskset -c 0,1`, which took 108.9 minutes and exited 0.
 Every drawn block's configuration and `squef.toml` ended SIGNOFF PASS, with all 31 rows of
 `squef.toml` met (the stretch row access_50ns is missed and gates nothing) and its three planted
-faults caught.
+faults caught. The same commit's clean-clone run on all 8 cores gave the same value at every one of
+the 606 points of `squef.toml`.
 The whole-macro benches simulate every analog block as transistors, with every drawn block's
 extraction (capacitance only), the wiring between blocks as estimates and the sequencer
 co-simulated in Icarus. The datasheet is `doc/datasheet.md`, and the design review's findings with
@@ -240,7 +241,10 @@ for the 16-row macro's, and `taskset -c 0,1 bash .ci/run` must finish within 100
 
 The local `.ci/run` of 57e7d90 on a clean clone (2026-12-25, empty HOME), restricted to two cores
 with `taskset -c 0,1`, took 108.9 minutes of wall time and 213.4 CPU-minutes (`time` printed real
-108m57s, user 211m48s and sys 1m38s) and exited 0. The clean-clone run of a47ddf8 made for the
+108m57s, user 211m48s and sys 1m38s) and exited 0. The same commit on all 8 cores (`time bash
+.ci/run`, also on a clean clone with an empty HOME) took 32.2 minutes and 232.5 CPU-minutes (real
+32m14s, user 230m47s, sys 1m44s) and exited 0. It used more CPU than the two-core run because eight
+busy threads share the machine's cores and caches. The clean-clone run of a47ddf8 made for the
 design review took 190 CPU-minutes on 8 cores and 125.5 minutes on two. The former README's 249
 CPU-minutes added up the wall times of runs made in parallel. Both budgets are missed, and the miss
 is `ci_time` in `signoff/pending`. The attempts to cut the reads and verifies are in the
