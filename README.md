@@ -108,8 +108,9 @@ designing, and from the crossings record.
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
 wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
-`doc/crossings.md` (its run of 2026-12-24 23:59 UTC, on the schematic,
-which met every row). With the 0.30 pF VREF capacitor the read tap is 0.77% short of its final value
+`doc/crossings.md` (its run of 2026-12-25 15:14 UTC, on the schematic with the redrawn detector and
+the 1000 um SL pull-up, which met every row; the least margin is the SL current at ff with wcs
+passives, 20.17 mA against 20). With the 0.30 pF VREF capacitor the read tap is 0.77% short of its final value
 at SAEN at ff with wcs passives, against 1%. The `prog_loop` bench now holds SL for 240 ns, WWL
 for 100 ns after SL's enable falls and the next program 300 ns after it, as the sequencer does,
 because SL takes up to 54 ns to rise through the slower pull-up gate and falls over up to 30 ns.
