@@ -102,15 +102,19 @@ designing, and from the crossings record.
 | verify threshold, `sff_read` | 4.98 to 6.20 kOhm | tt, ss and the four crossings |
 | SFF offset sigma, `sff_offset` | 3.5 mV at tt (six seeds), 1.5 to 2 times that at ff | tt, ff |
 | shifter delay, `ls` | 1.45 ns at sf, -40 C, VDDC 1.08 V, VDD 3.6 V; at most 2.20 ns at the crossings | sf, crossings |
-| selected fuse in one column, `prog_loop` | 22.6 to 29.5 mA at 3.6 V | crossings |
-| other fuses of a column with a fuse blown open, `prog_loop` | 29.4 to 65.0 uA (`prog_blown_next_ua`, at the next program 300 ns after SL's enable fell; 65.0 uA at fast and hot) | crossings |
+| selected fuse in one column, `prog_loop` | 20.2 to 30.3 mA at 3.6 V, 110 to 160 ns into the pulse | crossings |
+| other fuses of a column with a fuse blown open, `prog_loop` | 29.3 to 52.1 uA (`prog_blown_next_ua`, at the next program 300 ns after SL's enable fell; 52.1 uA at fast and hot) | crossings |
 | power-on release, `por_mc` | 0.655 V to 0.988 V, 85.9 to 175.3 mV above every shifter's take-over level and at least 92.4 mV below 1.08 V, on the drawn detector at e315d57 | 5 corners x 2.7, 3.6 V x -40, 125 C |
 
 The crossings (slow and cold, fast and hot at 2.7 V, ss devices with bcs passives, ff devices with
 wcs passives) are run by `make crossings`, outside CI, and recorded with their misses in
 `doc/crossings.md` (its run of 2026-12-25 15:14 UTC, on the schematic with the redrawn detector and
-the 1000 um SL pull-up, which met every row; the least margin is the SL current at ff with wcs
-passives, 20.17 mA against 20). With the 0.30 pF VREF capacitor the read tap is 0.77% short of its final value
+the 1000 um SL pull-up, which met every row). The least margin is the SL current of `prog_loop` at ff
+with wcs passives, 20.17 mA against 20 (22.64 mA before the pull-up was widened). That bench takes
+the current 110 to 160 ns into its pulse, and the wider pull-up's gate, pulled down by the same weak
+NMOS, has not fully turned the switch on there at 125 C (62 Ohm against 43 Ohm before). The
+whole-macro program row takes the middle of a 400 ns pulse (22.45 mA at ss, 3.6 V, 125 C). The
+crossing bench's window was not moved. With the 0.30 pF VREF capacitor the read tap is 0.77% short of its final value
 at SAEN at ff with wcs passives, against 1%. The `prog_loop` bench now holds SL for 240 ns, WWL
 for 100 ns after SL's enable falls and the next program 300 ns after it, as the sequencer does,
 because SL takes up to 54 ns to rise through the slower pull-up gate and falls over up to 30 ns.
