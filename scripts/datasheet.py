@@ -26,7 +26,7 @@ class DatasheetError(Exception):
 
 
 def read_values(path):
-    """Rows of a signoff values.csv: row, corner, conditions, sample, value (None where no value), unit, netlist."""
+    """Rows of a signoff values.csv: row, corner, conditions, sample, value (None where no value), unit."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: no values file")
@@ -49,7 +49,7 @@ def read_values(path):
                 raise DatasheetError(f"{path}:{number}: value '{text}' is not finite")
             found.append({"row": record["row"], "corner": match[1], "conditions": conditions,
                           "sample": int(match[3]) if match[3] else None, "value": value,
-                          "unit": record["unit"], "netlist": record["netlist"]})
+                          "unit": record["unit"]})
     if not found:
         raise DatasheetError(f"{path}: no values")
     return found
