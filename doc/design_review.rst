@@ -1,16 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, from the specification and the plan alone,
-by working concrete cases through it by hand. A second reading of the plan added the power-up case
-(row 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, the
-crossings and the CI run after them added rows 26 and 27, the work on CI's time added rows 28 and
-29, the review of the drawn column added rows 30 to 33, the plan's 16-row section added rows 34 to
-40, and the review of the drawn macro added rows 41 to 52. Each finding is listed with its failing
-case, its severity, the fix that the design carries, and the test or run that covers it in this
-repository. A run named as ``bench`` at a corner is a bench of ``signoff/squef.toml``; ``make test``
-runs every one of them. Figures given as "in the runs made while designing" come from single
-``signoff sim`` runs on the schematic; the README gives the CI run's figures.
+The plan was reviewed before any circuit was designed, from the specification and the plan alone, by
+working concrete cases through it by hand. A second reading of the plan added the power-up case (row
+14), the review of the first cut added rows 15 to 24, drawing the column added row 25, the crossings
+and the CI run after them added rows 26 and 27, the work on CI's time added rows 28 and 29, the
+review of the drawn column added rows 30 to 33, the plan's 16-row section added rows 34 to 40, the
+review of the drawn macro added rows 41 to 52, and a reading of the datasheet against the drawn
+macro added row 53. Each finding is listed with its failing case, its severity, the fix that the
+design carries, and the test or run that covers it in this repository. A run named as ``bench`` at a
+corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them. Figures given as
+"in the runs made while designing" come from single ``signoff sim`` runs on the schematic; the
+README gives the CI run's figures.
 
 .. list-table::
    :header-rows: 1
@@ -454,3 +455,9 @@ runs every one of them. Figures given as "in the runs made while designing" come
        configuration, and the inverters inside the shifter leaf or the sequencer's flow (later
        work).
      - None yet: ``loose_devices`` in ``signoff/pending``.
+   * - 53
+     - The datasheet gave the schematic's thresholds as the macro's, and said every verify fails a
+       partly blown fuse.
+     - documents only
+     - Both stated as they hold, with the verify order.
+     - None: no bench searches a threshold on an extraction.

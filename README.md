@@ -4,11 +4,11 @@ SQUEF is a 32-bit eFuse one-time-programmable macro for IHP SG13G2. It holds the
 transceiver's bias and reference circuits. The array has 4 rows by 8 columns of dual-port cells, each
 a drawn rsil fuse strip with a wide program NMOS and a narrow read NMOS. Every bit line is sensed
 against one shared reference by a StrongARM sense flip-flop, with no reference of its own. The
-reference generator is a tapped rppd string that switches between a read tap (1.6 kOhm) and a
-stricter program-verify tap (5.7 kOhm), and a dynamic compare turns the eight results and the
-program data into the pass/fail flag PFb. A SystemVerilog sequencer in the 1.2 V core domain times
-every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to 3.6 V, programming is done at
-3.6 V, and the temperature range is -40 C to 125 C.
+reference generator is a tapped rppd string that switches between a read tap (1.6 kOhm in the
+schematic) and a stricter program-verify tap (5.7 kOhm in the schematic), and a dynamic compare
+turns the eight results and the program data into the pass/fail flag PFb. A SystemVerilog sequencer
+in the 1.2 V core domain times every operation from a 50 MHz clock. The fuse supply VDD is 2.7 V to
+3.6 V, programming is done at 3.6 V, and the temperature range is -40 C to 125 C.
 
 ```
  VDDC domain                    |  VDD domain (sg13_hv)

@@ -21,3 +21,9 @@ fuses read 1 at the read tap and 0 at the verify tap, and checks that a verify a
 PD. The `verify` bench verifies row 2 (0xA4 of 9 kOhm fuses) with PD empty and then row 1, whose
 verify-tap result equals row 2's data but whose r1c0 is at 3 kOhm, so the verify fails only if PD
 was reloaded.
+
+## Limit
+
+A verify that reloads PD compares the row with its own read. A fuse that blew only to below the read
+threshold reads 0 into PD and passes. The datasheet therefore asks for a verify before another row
+is programmed, the macro is reset or power is removed; the logic bench never verifies in that order.
