@@ -248,12 +248,14 @@ The local `.ci/run` of 57e7d90 on a clean clone (2026-12-25, empty HOME), restri
 with `taskset -c 0,1`, took 108.9 minutes of wall time and 213.4 CPU-minutes (`time` printed real
 108m57s, user 211m48s and sys 1m38s) and exited 0. The same commit on all 8 cores (`time bash
 .ci/run`, also on a clean clone with an empty HOME) took 32.2 minutes and 232.5 CPU-minutes (real
-32m14s, user 230m47s, sys 1m44s) and exited 0. It used more CPU than the two-core run because eight
-busy threads share the machine's cores and caches. The clean-clone run of a47ddf8 made for the
-design review took 190 CPU-minutes on 8 cores and 125.5 minutes on two. The former README's 249
-CPU-minutes added up the wall times of runs made in parallel. Both budgets are missed, and the miss
-is `ci_time` in `signoff/pending`. The attempts to cut the reads and verifies are in the
-solver-settings failure note.
+32m14s, user 230m47s, sys 1m44s) and exited 0. The clean-clone run of 5fa03ac on 8 cores
+(2026-12-26, empty HOME), whose circuits, benches and configurations are those of 57e7d90, took 30.6
+minutes and 222.9 CPU-minutes (real 30m38s, user 221m10s, sys 1m42s) and exited 0. The 8-core run of
+57e7d90 used more CPU than the two-core run because eight busy threads share the machine's cores and
+caches. The clean-clone run of a47ddf8 made for the design review took 190 CPU-minutes on 8 cores
+and 125.5 minutes on two. The former README's 249 CPU-minutes added up the wall times of runs made
+in parallel. Both budgets are missed, and the miss is `ci_time` in `signoff/pending`. The attempts
+to cut the reads and verifies are in the solver-settings failure note.
 
 Each figure below is the CPU time, user plus system, of ngspice alone on one run of the bench at the
 stated point, copied from a `signoff sim` run folder of 57e7d90 and run again under `/usr/bin/time`.

@@ -24,6 +24,6 @@ was reloaded.
 
 ## Limit
 
-A verify that reloads PD compares the row with its own read. A fuse that blew only to below the read
-threshold reads 0 into PD and passes. The datasheet therefore asks for a verify before another row
-is programmed, the macro is reset or power is removed; the logic bench never verifies in that order.
+A verify that reloads PD compares the row with its own read, so a fuse that blew only to below the
+read threshold reads 0 into PD and passes. The datasheet's section Program and verify gives the
+order of verifies that avoids it; the logic bench never verifies in the other order.
