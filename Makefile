@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/cosim/squef_seq.vvp build/cosim/squef_seq_pgm20.vvp
 RTL := rtl/squef_seq.sv rtl/squef_seq_cosim.sv
 
-.PHONY: all cosim layout merged layout-picture test unit rtl-test signoff pending crossings clean
+.PHONY: all cosim layout wide-space merged layout-picture test unit rtl-test signoff pending crossings clean
 
 # Main job: program, verify and read one row at the typical corner, then say what happened
 all: cosim layout merged
@@ -51,6 +51,11 @@ build/merged/%.spice: build/gds/%.gds signoff/%.toml scripts/merge_fingers.py
 	$(SIGNOFF) extract signoff/$*.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
+# The space beside wide metal lines (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck that signoff runs
+# does not find between two wide lines; listed as wide_space in signoff/pending
+wide-space: $(LAYOUTS)
+	$(PYTHON) scripts/wide_space.py $(LAYOUTS)
+
 layout-picture: build/gds/squef_core.gds
 	klayout -zz -r layout/plot_core.py
 
@@ -76,7 +81,7 @@ pending:
 # their single-threaded DRC and LVS steps fill the cores that the macro's last runs leave idle.
 BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
-test: cosim layout merged unit rtl-test
+test: cosim layout wide-space merged unit rtl-test
 	mkdir -p build/logs
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) > build/logs/squef.log 2>&1 & macro=$$!; \

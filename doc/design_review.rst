@@ -6,8 +6,9 @@ working concrete cases through it by hand. A second reading of the plan added th
 14), the review of the first cut added rows 15 to 24, drawing the column added row 25, the crossings
 and the CI run after them added rows 26 and 27, the work on CI's time added rows 28 and 29, the
 review of the drawn column added rows 30 to 33, the plan's 16-row section added rows 34 to 40, the
-review of the drawn macro added rows 41 to 52, and a reading of the datasheet against the drawn
-macro added row 53. Each finding is listed with its failing case, its severity, the fix that the
+review of the drawn macro added rows 41 to 52, a reading of the datasheet against the drawn
+macro added row 53, and a check of the drawn blocks against the kit's wide-line space rules added
+row 54. Each finding is listed with its failing case, its severity, the fix that the
 design carries, and the test or run that covers it in this repository. A run named as ``bench`` at a
 corner is a bench of ``signoff/squef.toml``; ``make test`` runs every one of them. Figures given as
 "in the runs made while designing" come from single ``signoff sim`` runs on the schematic; the
@@ -461,3 +462,11 @@ README gives the CI run's figures.
      - documents only
      - Both stated as they hold, with the verify order.
      - None: no bench searches a threshold on an extraction.
+   * - 54
+     - The program NMOS's and the SL pull-down's finger strips, 0.6 um of Metal2 to Metal4 at the
+       0.83 um finger pitch, stood 0.23 um apart where Mn.e asks 0.24 um beside a line wider than
+       0.39 um; signoff's deck, the kit's, finds no such space between two wide lines.
+     - breaks the kit's layout rules
+     - Strips of 0.58 um, 0.25 um apart (see the wide-strip failure note).
+     - ``make wide-space`` (``scripts/wide_space.py``) on every drawn block, in ``make test``;
+       ``wide_space`` in ``signoff/pending`` for the deck's gap.

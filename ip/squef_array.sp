@@ -156,14 +156,14 @@ xvss6 VSSB5 VSSB6 Rparasitic r=0.375
 xvss7 VSSB6 VSSB7 Rparasitic r=0.375
 
 * drawn return of each column, row 3's source strips, VSSB bus and trunk (program-loop script)
-xvsscol0 VSSB0 VSSC0 Rparasitic r=0.894
-xvsscol1 VSSB1 VSSC1 Rparasitic r=0.894
-xvsscol2 VSSB2 VSSC2 Rparasitic r=0.894
-xvsscol3 VSSB3 VSSC3 Rparasitic r=0.894
-xvsscol4 VSSB4 VSSC4 Rparasitic r=0.894
-xvsscol5 VSSB5 VSSC5 Rparasitic r=0.894
-xvsscol6 VSSB6 VSSC6 Rparasitic r=0.894
-xvsscol7 VSSB7 VSSC7 Rparasitic r=0.894
+xvsscol0 VSSB0 VSSC0 Rparasitic r=0.895
+xvsscol1 VSSB1 VSSC1 Rparasitic r=0.895
+xvsscol2 VSSB2 VSSC2 Rparasitic r=0.895
+xvsscol3 VSSB3 VSSC3 Rparasitic r=0.895
+xvsscol4 VSSB4 VSSC4 Rparasitic r=0.895
+xvsscol5 VSSB5 VSSC5 Rparasitic r=0.895
+xvsscol6 VSSB6 VSSC6 Rparasitic r=0.895
+xvsscol7 VSSB7 VSSC7 Rparasitic r=0.895
 
 * fuse states, set by the bench
 xf_r0c0 SL0_0 FT0_0 squef_fuse r={fuse_r0c0} rblow={blow_r0c0}

@@ -17,7 +17,8 @@ contact_row, tap, pin, drop, row = sheet.contact_row, sheet.tap, sheet.pin, shee
 # 22 mA of a program pulse splits over the 100 PMOS fingers, so an inner strip carries two fingers'
 # 0.44 mA. The VPGM and SL buses are 4 um of Metal2 to Metal4 (24 mA) with vias between their
 # layers. The pull-down carries only read current, but is drawn to the same rule, each strip a
-# 0.5 um stack of Metal2 to Metal4 over 20 cuts of every via.
+# 0.58 um stack of Metal2 to Metal4 over 20 cuts of every via, 0.25 um from the next at the 0.83 um
+# finger pitch (Mn.e asks 0.24 um beside a line wider than 0.39 um).
 #
 # The pull-up's VPGM strips are 0.5 um of Metal2 alone (1 mA) over 20 Via1 cuts, and its SL strips
 # 0.5 um of Metal4 alone, reached through four stacks of two cuts a level (3.2 mA). Stacked strips
@@ -124,7 +125,7 @@ for index in range(PULLUP_FINGERS):
 PULLDOWN_Y = sl_bus[1] + 2.0
 pulldown_finger = PULLDOWN_W / PULLDOWN_FINGERS
 vss_bus = (PULLDOWN_Y + pulldown_finger + 1.0, PULLDOWN_Y + pulldown_finger + 3.0)
-pulldown_end = switch("nmosHV", PULLDOWN_Y, PULLDOWN_W, PULLDOWN_FINGERS, PULLDOWN_L, 0.3,
+pulldown_end = switch("nmosHV", PULLDOWN_Y, PULLDOWN_W, PULLDOWN_FINGERS, PULLDOWN_L, 0.29,
                       sl_bus[1] - 0.2, vss_bus[1], False)
 bus(-0.2, vss_bus[0], pulldown_end + 0.2, vss_bus[1])
 
@@ -133,7 +134,7 @@ tap(-0.3, pulldown_end + 0.3, PULLDOWN_Y - 0.7, "p")
 for index in range(0, PULLDOWN_FINGERS + 1, 2):
     centre = index * (PULLDOWN_L + 0.38) + 0.15
     for metal in STACK:
-        box(metal, centre - 0.3, PULLDOWN_Y - 0.9, centre + 0.3, PULLDOWN_Y)
+        box(metal, centre - 0.29, PULLDOWN_Y - 0.9, centre + 0.29, PULLDOWN_Y)
     box("Via1", centre - 0.095, PULLDOWN_Y - 0.795, centre + 0.095, PULLDOWN_Y - 0.605)
 
 # ---------------------------------------------------------------------------------------------

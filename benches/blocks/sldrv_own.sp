@@ -73,7 +73,7 @@ xpd pslen pslenb pslrel pslrelb ploadb psl pvpgm vdd 0 squef_sldrv
 xphdr pvpgm 0 vdd header
 xpwire psl pslc Rparasitic r=1.97
 xpcol pslc 0 0 0 0 0 0 0 0 0 0 0 vdd pvssbc column r3=100
-xpreturn pvssbc pvssb Rparasitic r=0.894
+xpreturn pvssbc pvssb Rparasitic r=0.895
 xpvss pvssb 0 Rparasitic r=3
 
 .control

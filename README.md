@@ -188,10 +188,17 @@ GDS with the kit's sheet and cut resistances, here with the 1000 um pull-up:
 
 | part of the loop, row 3 | typical | high values | high values, 125 C |
 |---|---|---|---|
-| drawn, SL driver to the column's VSS tap | 2.86 Ohm | 4.62 Ohm | 6.22 Ohm |
+| drawn, SL driver to the column's VSS tap | 2.865 Ohm | 4.625 Ohm | 6.225 Ohm |
 | SL strap along the column (array estimate) | 3.0 Ohm | | |
 | array ground to the VSS tap past column 7 (array estimate) | 3.0 Ohm | | |
 | VPGM rail from the header to column 7 (array estimate) | 1.1 Ohm | | |
+
+signoff's drc check runs the kit's KLayout deck, which does not find a space too small between two
+wide lines of one metal (rules M1.e, M1.f, Mn.e and Mn.f; `wide_space` in `signoff/pending`).
+`scripts/wide_space.py` (`make wide-space`, run by `make test` before the sign-off) measures those
+four rules on Metal1 to Metal5 of every drawn block with the kit's values and stops on any pair. The
+finger strips of the program NMOS and of the SL driver's pull-down are 0.58 um stacks of Metal2 to
+Metal4, 0.25 um apart, against the 0.24 um that Mn.e asks beside a line wider than 0.39 um.
 
 The array schematic carries the drawn part at typical values as resistors beside the
 capacitance-only extractions (2.72 Ohm on each SL and 0.89 Ohm in each column's return) with the
@@ -208,8 +215,9 @@ that failed is listed in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make` | builds the co-simulated sequencer, runs the typical program, verify and read sequence (bench `macro` at tt, about 2 minutes) and prints what it did: the row and word programmed, each programmed fuse's current, PFb's verdict, the word read back, the corner and where the waveforms lie |
-| `make test` | what CI runs: the layout, the unit tests, the sequencer's synthesis check, and `signoff run` on every configuration in `signoff/` (`squef.toml` over every corner, and each drawn block's own configuration beside it), then `signoff/pending` |
+| `make test` | what CI runs: the layout, the check of the space beside wide metal lines, the unit tests, the sequencer's synthesis check, and `signoff run` on every configuration in `signoff/` (`squef.toml` over every corner, and each drawn block's own configuration beside it), then `signoff/pending` |
 | `make layout` | draws every block into `build/gds/` |
+| `make wide-space` | measures the space beside wide metal lines in every drawn block (`scripts/wide_space.py`) |
 | `make layout-picture` | writes `doc/squef_core_layout.png` from the drawn column |
 | `make crossings` | runs the block benches at the crossings, outside CI, and writes `doc/crossings.md` |
 
@@ -293,6 +301,9 @@ planted faults' reruns.
 | `por_own` (`squef_por.toml`) | 20 | tt, 2.7 V, -40 C | 1.4 | 0.5 |
 | sum of the benches | | | | 205 |
 
+`make wide-space` took 0.5 CPU-seconds for the seven drawn blocks as drawn now (user 0.44 s and sys
+0.09 s under `/usr/bin/time`, one run on 2026-12-26).
+
 ## Repository
 
 | path | contents |
@@ -309,6 +320,7 @@ planted faults' reruns.
 | `scripts/squef_report.py` | the main job's summary |
 | `scripts/datasheet.py` | fills the datasheet's tables from a sign-off run's values and draws its plots |
 | `scripts/program_loop.py` | the program loop's drawn resistance from the GDS |
+| `scripts/wide_space.py` | the space beside wide metal lines of the drawn blocks, which signoff's deck does not measure between two wide lines |
 | `scripts/merge_fingers.py` | writes a block's extraction with its parallel fingers as multi-finger kit devices, for the whole-macro runs |
 | `scripts/plot_powerup.py` | the power-up figure of the power-up failure note |
 | `signoff/` | `squef.toml`, one configuration for each drawn block, the locked `squef.limits.toml` and `squef_core.limits.toml`, the drawn blocks' shared corners in `include/`, and `pending` |
