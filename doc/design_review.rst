@@ -436,9 +436,9 @@ README gives the CI run's figures.
      - the blow aim; the 100 uA limit with 16 cells on an SL
      - The SL pull-up is 1000 um and the header 1360 um, 1.7 times wider, with the pull-up gate
        kept slow (see the blow-jump failure note). program_selected rose from 21.42 to 22.45 mA at
-       ss, 3.6 V, 125 C, meeting the 22 mA aim. The jump at the blow now gives at most 57.8 uA (ss,
-       125 C), but at -40 C the fall of SL through the blown fuse at the end of the pulse gives up
-       to 80.1 uA, so the 50 uA aim is still missed.
+       ss, 3.6 V, 125 C, meeting the 22 mA aim. In the local CI run of e5046fb the jump at the blow
+       gives at most 53.5 uA (ss, 125 C), but at -40 C the fall of SL through the blown fuse at the
+       end of the pulse gives up to 77.1 uA, so the 50 uA aim is still missed.
      - Own row ``program_blow``; the missed aim is ``program_aims`` in ``signoff/pending``.
    * - 51
      - The plan's VREF capacitance rule (about eight times one bit line) contradicted its own

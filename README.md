@@ -30,12 +30,10 @@ in the 1.2 V core domain times every operation from a 50 MHz clock. The fuse sup
 
 ## Results
 
-Every figure below comes from the local `.ci/run` of commit 57e7d90 on a clean clone (2026-12-25,
-empty HOME), restricted to two cores with `taskset -c 0,1`, which took 108.9 minutes and exited 0.
-Every drawn block's configuration and `squef.toml` ended SIGNOFF PASS, with all 31 rows of
-`squef.toml` met (the stretch row access_50ns is missed and gates nothing) and its three planted
-faults caught. The same commit's clean-clone run on all 8 cores gave the same value at every one of
-the 606 points of `squef.toml`.
+Every figure below comes from the local `.ci/run` of commit e5046fb on a clean clone (2026-12-26,
+empty HOME, 8 cores), which took 38.4 minutes and exited 0. Every drawn block's configuration and
+`squef.toml` ended SIGNOFF PASS, with all 31 rows of `squef.toml` met (the stretch row access_50ns
+is missed and gates nothing) and its three planted faults caught.
 The whole-macro benches simulate every analog block as transistors, with every drawn block's
 extraction (capacitance only), the wiring between blocks as estimates and the sequencer
 co-simulated in Icarus. The datasheet is `doc/datasheet.md`, and the design review's findings with
@@ -49,11 +47,11 @@ the run that covers each are in `doc/design_review.rst`.
 | access | `read.access_ns`, RD to DOUT0 | at most 100 ns | 53.51 ns (least 44.19) | ss, 2.7 V, 125 C | met, extractions, idle shifters held |
 | column (`squef_core.toml`, `squef_col.toml`) | `column.errors`, a drawn column alone | 0 bits | 0 and 0 | 5 corners x 2.7, 3.3, 3.6 V x -40, 125 C | met, extracted column |
 | program_selected | `program.isel_ma`, r3c7 | at least 20 mA | 22.45 mA (29.77 cold) | ss, 3.6 V, 125 C | met, extractions and the drawn loop's resistance |
-| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 44.60 uA | ss, 3.6 V, -40 C | met, extractions |
-| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 56.73 uA | ff, 3.6 V, -40 C | met, extractions (50 uA aim missed by 6.7 uA) |
+| program_unselected | `program.iunsel_ua`, 31 other fuses | at most 100 uA | 43.83 uA | ss, 3.6 V, -40 C | met, extractions |
+| program_unselected_fast (own row) | `program.iunsel_ua` | at most 100 uA, 50 uA aimed | 54.24 uA | ff, 3.6 V, -40 C | met, extractions (50 uA aim missed by 4.2 uA) |
 | program_abort (own row) | `program.iunsel_ua`, RSTn low mid-pulse | at most 100 uA | 43.83 uA | ss, 3.6 V, -40 C | met, extractions |
-| program_blow (own row) | `blow.iunsel_ua`, r3c6 blowing to 3 kOhm | at most 100 uA, 50 uA aimed | 80.07 uA (57.81 at the blow itself, ss, 125 C) | ff, 3.6 V, -40 C, as SL falls at the end of the pulse | met, extractions (50 uA aim missed by 30.1 uA) |
-| program_brownout (own row) | `brownout.iunsel_ua`, VDDC to 0.4 V mid-pulse | at most 100 uA | 43.83 uA (19.31 at 125 C) | ss, 3.6 V, -40 C | met, extractions |
+| program_blow (own row) | `blow.iunsel_ua`, r3c6 blowing to 3 kOhm | at most 100 uA, 50 uA aimed | 77.08 uA (53.51 at the blow itself, ss, 125 C) | ff, 3.6 V, -40 C, as SL falls at the end of the pulse | met, extractions (50 uA aim missed by 27.1 uA) |
+| program_brownout (own row) | `brownout.iunsel_ua`, VDDC to 0.4 V mid-pulse | at most 100 uA | 43.83 uA (17.80 at 125 C) | ss, 3.6 V, -40 C | met, extractions |
 | program_brownout_sl (own row) | `brownout.sl_down`, SL down through its own driver | 1 | 1 | ss, 3.6 V, -40 and 125 C | met, extractions |
 | mismatch | `read.errors`, 50 fixed-seed samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, extractions, idle shifters held |
 | mismatch_verify (own row) | `sffv.errors`, 50 samples | 0 bits | 0 in 100 samples | tt, 2.7 V, -40 and 125 C | met, schematic flip-flops with the extracted SL driver |
@@ -64,7 +62,7 @@ the run that covers each are in `doc/design_review.rst`.
 | read_current | `current.iavg_ma` | at most 2.5 mA | 0.944 mA | tt, 3.3 V, 27 C | met, extractions |
 | standby | `standby.istby_ua` | at most 2 uA | 0.934 uA | ff, 3.6 V, 125 C | met, extractions |
 | core_off (own row) | `coreoff.ivdd_ua`, VDDC at 0 | at most 2 uA | 0.340 uA | ff, 3.6 V, 125 C | met, extractions |
-| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.613 uA; all six runs finish | ff, 3.6 V, -40 C | met, extractions |
+| powerup (own row) | `powerup.ifuse_max_ua` | at most 100 uA | 0.608 uA; all six runs finish | ff, 3.6 V, -40 C | met, extractions |
 | powerup_forced (own row) | `por.ls_forced_ok` | 1 | 1 | sf, 3.6 V, -40 C | met, extracted detector, shifters and row driver |
 | read_2v5 (stretch) | `read.errors` at 2.5 V | 0 bits | 0 | every corner, -40 and 125 C | met, extractions |
 | access_50ns (stretch) | `read.access_ns` | at most 50 ns | 53.51 ns; 6 of 30 points above 50 ns | ss, 2.7 V, 125 C | missed |
@@ -258,7 +256,12 @@ with `taskset -c 0,1`, took 108.9 minutes of wall time and 213.4 CPU-minutes (`t
 .ci/run`, also on a clean clone with an empty HOME) took 32.2 minutes and 232.5 CPU-minutes (real
 32m14s, user 230m47s, sys 1m44s) and exited 0. The clean-clone run of 5fa03ac on 8 cores
 (2026-12-26, empty HOME), whose circuits, benches and configurations are those of 57e7d90, took 30.6
-minutes and 222.9 CPU-minutes (real 30m38s, user 221m10s, sys 1m42s) and exited 0. The 8-core run of
+minutes and 222.9 CPU-minutes (real 30m38s, user 221m10s, sys 1m42s) and exited 0. The clean-clone
+run of e5046fb on 8 cores (2026-12-26, empty HOME), with the program NMOS's and SL pull-down's
+strips drawn 0.02 um narrower, took 38.4 minutes and 274.3 CPU-minutes (real 38m22s, user 272m16s,
+sys 2m03s) and exited 0. On that host one read at tt, 2.7 V, -40 C, run again from the run folder,
+took 28.7 and 31.1 CPU-seconds with the drawing before and 29.2 to 33.1 with this one, against the
+22.9 s of the table below, so most of the rise is the host's. The 8-core run of
 57e7d90 used more CPU than the two-core run because eight busy threads share the machine's cores and
 caches. The clean-clone run of a47ddf8 made for the design review took 190 CPU-minutes on 8 cores
 and 125.5 minutes on two. The former README's 249 CPU-minutes added up the wall times of runs made
