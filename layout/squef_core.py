@@ -31,10 +31,10 @@ PAIRS = [("SA0", "SA1"), ("P0", "P1"), ("S0B", "S1B"), ("NQ", "NQB")]
 # program NMOS carries two fingers' current, 2.5 mA of 20 mA, so it is a 0.26 um Metal1 strip under
 # three 0.58 um strips of Metal2 to Metal4 (3.7 mA) with 20 cuts of each via. At the 0.83 um finger
 # pitch that leaves 0.25 um between strips, above the 0.24 um that Mn.e asks beside a line wider
-# than 0.39 um. The N and VSSB buses
-# and the VSSB trunk are 4 um of Metal2 to Metal4 (24 mA), and each fuse head has 72 cuts of every
-# via (28.8 mA) on a poly pad with 110 contacts, since the strip's own head holds one contact. The
-# LEF states no temperature for these limits; they are applied here as the 125 C rule.
+# than 0.39 um. The N and VSSB buses and the VSSB trunk are 4 um of Metal2 to Metal4 (24 mA), and
+# each fuse head has 72 cuts of every via (28.8 mA) on a poly pad with 110 contacts, since the
+# strip's own head holds one contact. The LEF states no temperature for these limits; they are
+# applied here as the 125 C rule.
 BIT_PITCH = 26.0
 PROGRAM_W, PROGRAM_FINGERS = 160, 16
 READ_W, READ_FINGERS = 36, 6

@@ -13,7 +13,8 @@ are read from the kit's own rule table.
 
     python3 scripts/wide_space.py build/gds/squef_col.gds [more GDS files]
 
-Prints a line for each rule broken and one for each file, and exits 1 if any pair is found, 2 on a file it can't read.
+Prints a line for each rule broken and one for each file, and exits 1 if any pair is found and 2
+on a file or rule table it can't read.
 """
 import json
 import os
