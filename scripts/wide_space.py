@@ -22,8 +22,11 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from program_loop import LAYERS  # noqa: E402
+
 RULE_TABLE = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
-METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0)}
+METALS = {f"M{level}": LAYERS[f"Metal{level}"] for level in range(1, 6)}
 PLACES_SHOWN = 3
 
 

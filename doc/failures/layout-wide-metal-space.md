@@ -14,7 +14,7 @@ one at the same space is found.
 ## Fix
 
 Both strips are 0.58 um wide (`STRIP_HALF` in `layout/squef_core.py`, the pull-down's `half` and
-its substrate-tie stubs in `layout/squef_sldrv.py`), 0.25 um apart. A program strip pair still
+its substrate-tie stubs in `layout/squef_sldrv.py`), 0.25 um apart. A program strip stack still
 carries 3.7 mA within the technology LEF's DC limits against the 2.5 mA of two fingers. The drawn
 loop of row 3 rose by 2 mOhm to 2.865 Ohm at typical values (`scripts/program_loop.py`), and the
 column returns in the array schematic and the SL driver's bench went from 0.894 to 0.895 Ohm.
